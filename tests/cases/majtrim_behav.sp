@@ -1,0 +1,41 @@
+* Behavioural stand-in for majtrim, for tests only
+
+.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon
++ params: offset=0.7m step=0.26m gbw=5meg ratio=1.398 gain=1e7
+
+* register inputs
+Bbit5 b5 vss v = 0.5 + 0.5*tanh(50*(v(code5, vss) - 0.5*v(dvdd, vss)))
+Bbit4 b4 vss v = 0.5 + 0.5*tanh(50*(v(code4, vss) - 0.5*v(dvdd, vss)))
+Bbit3 b3 vss v = 0.5 + 0.5*tanh(50*(v(code3, vss) - 0.5*v(dvdd, vss)))
+Bbit2 b2 vss v = 0.5 + 0.5*tanh(50*(v(code2, vss) - 0.5*v(dvdd, vss)))
+Bbit1 b1 vss v = 0.5 + 0.5*tanh(50*(v(code1, vss) - 0.5*v(dvdd, vss)))
+Bbit0 b0 vss v = 0.5 + 0.5*tanh(50*(v(code0, vss) - 0.5*v(dvdd, vss)))
+Bcmp bcmp vss v = 0.5 + 0.5*tanh(50*(v(cmp, vss) - 0.5*v(dvdd, vss)))
+Bmon bmon vss v = 0.5 + 0.5*tanh(50*(v(mon, vss) - 0.5*v(dvdd, vss)))
+
+* offset at the present code; comparator mode takes half a step off,
+* as the extra unit into fold_a does in the transistor DAC
+Bcode code vss v = 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)
+Btrim trim vss v = {offset} + (v(code) - 31.5)*{step} - 0.5*{step}*v(bcmp)
+
+* unity-gain loop, integrator and second pole
+* The second pole sits at ratio times the loop's crossover, which fixes the
+* damping at 0.5*sqrt(ratio), so ratio = 1.398 gives 10% overshoot.
+Gerror vss n1 value = {1m*(v(inp, vss) + v(trim, vss) - v(sense, vss))}
+Rintegrator n1 vss {gain/1m}
+Cintegrator n1 vss {1m/(6.283185307*gbw)}
+Gpole vss n2 n1 vss 1m
+Rpole n2 vss 1k
+Cpole n2 vss {1/(1k*6.283185307*gbw*ratio)}
+Eout out vss n2 vss 1
+
+* comparator and monitor
+Btout tout vss v = v(bcmp)*v(vdd, vss)*(0.5 + 0.5*tanh(v(trim, vss)/1u))
+Batest atest vss v = v(bmon)*0.8
+Rsense sense vss 1g
+
+* supplies and bias
+Ivdd vdd vss 347u
+Idvdd dvdd vss 1u
+Rbias ibias vss 60k
+.ends majtrim

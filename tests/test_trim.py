@@ -1,0 +1,236 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import read_figures, read_wrdata  # noqa: E402
+from sim import ngspice  # noqa: E402
+from trim import procedure  # noqa: E402
+
+STANDIN = ROOT / "tests" / "cases" / "majtrim_behav.sp"
+STEP = 0.26e-3
+
+
+def nearest(offset, step=STEP):
+    return int(np.argmin(np.abs(offset + (np.arange(64) - 31.5) * step)))
+
+
+def comparator(offset, step=STEP, asked=None):
+    """Ideal tout: the buffer offset less the extra half step."""
+    def decide(code):
+        assert 1 <= code <= 63
+        if asked is not None:
+            asked.append(code)
+        return offset + (code - 31.5) * step - 0.5 * step > 0
+    return decide
+
+
+def boundary(low):
+    """Inserted offset that puts zero exactly between codes low and low + 1."""
+    return -(low - 31) * STEP
+
+
+# search
+
+def test_search_makes_six_decisions_from_mid_scale():
+    asked = []
+    assert procedure.search(comparator(0.05e-3, asked=asked)) == 31
+    assert len(asked) == procedure.BITS
+    assert asked[0] == 32
+
+
+@pytest.mark.parametrize("low", [20, 40])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_search_either_side_of_a_code_boundary(low, side):
+    # A tenth of a step past the boundary moves the nearest code by one.
+    offset = boundary(low) + side * 0.1 * STEP
+    expected = low if side > 0 else low + 1
+    assert nearest(offset) == expected
+    assert procedure.search(comparator(offset)) == expected
+
+
+def test_search_over_the_whole_range():
+    # shifted off the exact ties between two codes
+    for offset in np.linspace(-9e-3, 9e-3, 1001) + 1.3e-6:
+        assert procedure.search(comparator(offset)) == nearest(offset)
+
+
+def test_search_clamps_at_both_ends():
+    assert procedure.search(comparator(20e-3)) == 0
+    assert procedure.search(comparator(-20e-3)) == 63
+
+
+def test_expected_codes_from_buffer_offsets():
+    for offset in (boundary(20) + 0.1 * STEP, boundary(40) - 0.1 * STEP, 0.37e-3):
+        offsets = offset + (np.arange(64) - 31.5) * STEP
+        assert procedure.expected_codes(offsets) == (nearest(offset), nearest(offset))
+
+
+def test_expected_codes_reject_a_short_sweep():
+    with pytest.raises(ValueError):
+        procedure.expected_codes(np.zeros(63))
+
+
+# decks on the stand-in
+
+def standin(**params):
+    text = STANDIN.read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, name
+    return text
+
+
+def header():
+    return ngspice.header("tt") + ".param dvdd=1.2\n"
+
+
+def simulate(bench, folder, **params):
+    """Run a bench deck with the stand-in in place of the cells, then its post script."""
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body, count = re.subn(r"^\.include cells/majtrim\.sp$", "", body, flags=re.MULTILINE)
+    assert count == 1
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE)
+    # run() wants one printed figure, and the deck leaves its figures to the post script.
+    deck = "\n".join([title, header(), standin(**params), body,
+                      ".control", "echo deck_done = 1", ".endc", ".end", ""])
+    ngspice.run(deck, folder)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / f"{bench}.py")],
+                          cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    assert post.returncode == 0, post.stderr
+    return post.stdout
+
+
+def figures(text, *names):
+    values = read_figures(text, names)
+    for name in names:
+        assert len(values[name]) == 1, name
+    return {name: values[name][0] for name in names}
+
+
+def test_trim_deck_reads_an_inserted_offset(tmp_path):
+    output = simulate("trim", tmp_path, offset="0.37m")
+    table = read_wrdata(tmp_path / "trim_offsets.txt", ["code", "offset"])
+    assert np.array_equal(table["code"], np.arange(64))
+    expected = 0.37e-3 + (np.arange(64) - 31.5) * STEP
+    assert np.max(np.abs(table["offset"] - expected)) < 5e-6
+
+    values = figures(output, "range_mv", "step_mv", "carry_step_mv")
+    assert values["range_mv"] == pytest.approx(31 * 0.26, abs=0.01)
+    assert values["step_mv"] == pytest.approx(0.26, abs=0.005)
+    assert values["carry_step_mv"] == pytest.approx(0.26, abs=0.005)
+
+
+def test_trim_deck_follows_the_step(tmp_path):
+    values = figures(simulate("trim", tmp_path, offset="-1.1m", step="0.2m"), "range_mv", "step_mv")
+    assert values["range_mv"] == pytest.approx(31 * 0.2, abs=0.01)
+    assert values["step_mv"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_follow_deck_reads_the_offset_at_code_32(tmp_path):
+    values = figures(simulate("follow", tmp_path, offset="-0.5m"), "error_mv")
+    assert values["error_mv"] == pytest.approx(0.5 - 0.13, abs=0.01)
+
+
+def test_step_deck_reads_the_designed_overshoot(tmp_path):
+    # A ratio of 1.398 gives a damping of 0.591 and 10% overshoot.
+    # The 10 ns edge takes off about 0.06 points.
+    values = figures(simulate("step", tmp_path), "overshoot_pct")
+    assert values["overshoot_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_post_script_fails_without_its_data(tmp_path):
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "trim.py")],
+                          cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode != 0
+    assert "trim_offsets.txt is missing" in post.stderr
+
+
+def test_post_script_rejects_a_failed_operating_point(tmp_path):
+    offsets = 0.37e-3 + (np.arange(64) - 31.5) * STEP
+    offsets[9] = 1e3
+    rows = "".join(f" {code} {offset:.10e}\n" for code, offset in enumerate(offsets))
+    (tmp_path / "trim_offsets.txt").write_text(" code offset\n" + rows)
+    (tmp_path / "run.log").write_text("")
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "trim.py")],
+                          cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode != 0
+    assert "no operating point at codes [9]" in post.stderr
+
+
+# production command on the stand-in
+
+def production(folder, netlist_text):
+    (folder / "header.spice").write_text(header())
+    (folder / "cells.spice").write_text(netlist_text)
+    environment = {**os.environ, "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder / "run")}
+    return subprocess.run([sys.executable, str(ROOT / "trim" / "production.py")],
+                          cwd=ROOT, capture_output=True, text=True, env=environment, timeout=120)
+
+
+@pytest.mark.parametrize("low, side", [(20, 1), (20, -1), (40, 1), (40, -1)])
+def test_production_trims_to_the_nearest_code(tmp_path, low, side):
+    offset = boundary(low) + side * 0.1 * STEP
+    result = production(tmp_path, standin(offset=f"{offset:.9g}"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout, "code_chosen", "code_best", "residual_uv", "held_mv")
+    code = nearest(offset)
+    assert values["code_chosen"] == code
+    assert values["code_best"] == code
+    # the stand-in does not drift, so the residual holds everywhere
+    residual = abs(offset + (code - 31.5) * STEP)
+    assert values["residual_uv"] == pytest.approx(1e6 * residual, abs=1.0)
+    assert values["held_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+
+
+def test_production_fails_on_a_broken_netlist(tmp_path):
+    broken = standin().replace(".ends majtrim", "xbroken vdd vss nokit\n.ends majtrim")
+    result = production(tmp_path, broken)
+    assert result.returncode != 0
+    assert "production:" in result.stderr
+
+
+def test_production_fails_outside_signoff(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "trim" / "production.py")],
+                            cwd=ROOT, capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+class CannedSession:
+    """Answers every command with one fixed ngspice reply."""
+
+    def __init__(self, reply):
+        self.reply = reply
+
+    def command(self, text):
+        return self.reply
+
+    def value(self, commands, name):
+        return 1.2
+
+
+def test_comparator_decision_refuses_the_transient_fallback():
+    from trim import production as bench
+
+    reply = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+             "Note: Transient op started\nNote: Transient op finished successfully\n"
+             "reading = 1.6\nsupply_seen = 1.2\n")
+    tester = bench.Tester(CannedSession(reply))
+    tester.conditions(27, 1.2, 1.7)
+    assert tester.offset() == pytest.approx(1.6)
+    assert tester.fallbacks == 1
+    with pytest.raises(ngspice.SimError, match="transient"):
+        tester.decide(32)
