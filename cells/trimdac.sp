@@ -1,12 +1,12 @@
 * Majtrim trim DAC
 .subckt trimdac c5 c4 c3 c2 c1 c0 c5b c4b c3b c2b c1b c0b cmp cmp_b fold_a fold_b nbias ncas vdd vss
 
-* reference: one tail unit, turned around by a PMOS mirror into 16 DAC units
+* reference: one tail unit, turned around by a PMOS mirror into 16 DAC units.
+* The diode has no cascode: it would need ncas a volt lower than the units' cascodes.
 XMR1 ref nbias vss vss sg13_hv_nmos w=1.83u l=4u ng=1              ; DAC reference, one tail unit
 XMR2 ref ref vdd vdd sg13_hv_pmos w=2u l=4u ng=1                   ; reference mirror, 1 uA
 XMR3 gate ref vdd vdd sg13_hv_pmos w=2u l=4u ng=1                  ; reference mirror, 1 uA
-XMR5 gate ncas ref_source vss sg13_hv_nmos w=2u l=2u ng=1          ; DAC cascode, holds the units' Vds
-XMR4 ref_source gate vss vss sg13_hv_nmos w=14.24u l=43.2u ng=16  ; DAC diode, 16 units
+XMR4 gate gate vss vss sg13_hv_nmos w=14.24u l=43.2u ng=16  ; DAC diode, 16 units
 
 * bit k: 2^k units, cascode, steering pair; a set bit goes to fold_b
 XMU5 unit5 gate vss vss sg13_hv_nmos w=28.48u l=43.2u ng=32        ; bit 5, carry-step sigma 0.06 step

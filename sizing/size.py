@@ -53,7 +53,7 @@ L_DRIVER = 1.0     # second pole: least gate capacitance at o1
 L_DIODE = 2.0
 V_LOAD = 0.35      # keeps gm3 near gm1/2, so the load's offset share stays small
 V_UNIT = 0.25      # tail headroom at ss_cold with the input at 1.4 V
-V_DRIVER = 0.22
+V_DRIVER = 0.3     # o1 low enough for the load cascode at ff_hot
 V_DAC_UNIT = 0.3   # strong inversion, so the units match by area: Iu is only 62.5 nA
 PAIR_VDS_MARGIN = 0.1
 LOAD_MARGIN = 0.05     # load Vsd above its overdrive, set by the pcas diode
@@ -74,6 +74,9 @@ TARGET_SIGMA = 1.2e-3
 WEIGHTS = {"gain": 1.0, "gbw": 2.0, "slew": 0.5, "sigma": 2.0}
 STEP_LIMIT = 0.40e-3
 CARRY_SIGMA_STEPS = 0.06
+# The trim bench read the step 3.6% above this model at ss_hot (0.351 against
+# 0.339 mV), from Iu's Vds dependence that the fitted lambda underrates.
+STEP_MODEL_ERROR = 0.04
 RANGE_BUDGET = 6.3e-3
 UGF_BUDGET = 4.4e6
 # The loop model read up to 6.5 degrees high against the openloop bench at the five
@@ -89,6 +92,7 @@ RZ_WIDTH = 2.0
 GM_TOLERANCE_PCT = 3.0
 ITERATIONS = 4
 V_PMOS_UNIT = 0.3
+DAC_UNIT_VDS = 1.5
 PMOS_UNIT_CURRENT = 1e-6
 
 
@@ -186,7 +190,7 @@ def build(model, variables):
             break
         vsb = source
     add("ncascode", NMOS, L_CASCODE, ID, v5, 1.2)
-    add("pcascode", PMOS, L_CASCODE, ILOAD, v5, 0.5)
+    add("pcascode", PMOS, L_CASCODE, ID, v5, 0.4, vsb=V_LOAD + LOAD_MARGIN)
     add("load", PMOS, L_LOAD, ILOAD, V_LOAD, V_LOAD + LOAD_MARGIN)
     add("unit", NMOS, L_UNIT, UNIT_CURRENT, V_UNIT, 0.8)
     add("driver", PMOS, L_DRIVER, m * ITAIL, V_DRIVER, 1.6)
@@ -324,9 +328,23 @@ def figures(model, devices):
     out["sigma_pair"], out["sigma_load"], out["sigma_dac"] = sigma_pair, sigma_load, sigma_dac
     out["carry_sigma_steps"] = math.sqrt(63) * sigma_unit
 
-    # trim step and range at the corners
+    # Trim step and range at the corners. Iu rises above Ipair/1024 by lambda
+    # times the Vds differences along its path: the reference unit against the
+    # tail, the PMOS mirror's output against its diode, and the DAC units
+    # against their diode.
+    dac_unit = devices["dac_unit"]
+    pmos_unit = devices["pmos_unit"]
     for corner in CORNERS:
-        out[f"step_{corner}"] = 2 * IU / model.gm(pair, corner)
+        source = 1.7 - model.vgs(pair, corner, pair.vsb)
+        mirror_vsg = model.vgs(pmos_unit, corner)
+        dac_vgs = model.vgs(dac_unit, corner)
+        lambda_unit = model.params(unit, corner)[1]["lambda_"]
+        lambda_pmos = model.params(pmos_unit, corner)[1]["lambda_"]
+        lambda_dac = model.params(dac_unit, corner)[1]["lambda_"]
+        unit_current = IU * ((1 + lambda_unit * (VDD[corner] - mirror_vsg - source))
+                             * (1 + lambda_pmos * (VDD[corner] - dac_vgs - mirror_vsg))
+                             * (1 + lambda_dac * (DAC_UNIT_VDS - dac_vgs)))
+        out[f"step_{corner}"] = 2 * unit_current / model.gm(pair, corner)
     out["range_ff_cold"] = 31 * out["step_ff_cold"]
 
     # headroom at ss_cold, 3.0 V
@@ -342,6 +360,11 @@ def figures(model, devices):
     cascode_source = ncg - model.vgs(ncas, "ss_cold", cs_high + 0.25)
     out["cascode_margin"] = o1 - cascode_source - model.overdrive(ncas, "ss_cold")
     out["pair_margin"] = (ncg - model.vgs(ncas, "ss_cold", cs_high + 0.25)) - cs_high - model.overdrive(pair, "ss_cold")
+
+    # o1 sits one driver Vsg below vdd, the fold node one load Vsd below it
+    out["o1_margin"] = min(
+        model.vgs(driver, corner) - (model.overdrive(load, corner) + LOAD_MARGIN)
+        - model.overdrive(pcas, corner) for corner in CORNERS)
 
     out["idd"] = IBIAS_TOTAL + ITAIL + IDAC + i6 + ILOGIC
     return out
@@ -360,7 +383,7 @@ def global_error(values):
 def constraints(values):
     """Each entry must be non-negative."""
     return {
-        "step_ss_hot": STEP_LIMIT - values["step_ss_hot"] * (1 + 3 * CARRY_SIGMA_STEPS),
+        "step_ss_hot": STEP_LIMIT - values["step_ss_hot"] * (1 + STEP_MODEL_ERROR) * (1 + 3 * CARRY_SIGMA_STEPS),
         "range_ff_cold": values["range_ff_cold"] - RANGE_BUDGET,
         "ugf_ss_hot": values["ugf_ss_hot"] - UGF_BUDGET,
         "pm_worst": values["pm_worst"] - PM_BUDGET,
@@ -368,12 +391,14 @@ def constraints(values):
         "tail_headroom": values["tail_margin"] - HEADROOM_MARGIN,
         "cascode_headroom": values["cascode_margin"] - HEADROOM_MARGIN,
         "pair_headroom": values["pair_margin"] - HEADROOM_MARGIN,
+        "o1_headroom": values["o1_margin"] - HEADROOM_MARGIN,
     }
 
 
 SCALE = {
     "step_ss_hot": 1e4, "range_ff_cold": 1e3, "ugf_ss_hot": 1e-6, "pm_worst": 0.1,
     "supply": 1e4, "tail_headroom": 10, "cascode_headroom": 10, "pair_headroom": 10,
+    "o1_headroom": 10,
 }
 OUTSIDE = 1e3
 BOUNDS = [(0.06, 0.30), (0.08, 0.30), (1.0, 7.0)]
@@ -479,7 +504,7 @@ def table_rows(model, devices, values):
     row("bias", "xmb5", NMOS, 1, 2, 1, "ncas stack, about two Vgs")
     for name in ("xmr2", "xmr3"):
         row("trimdac", name, PMOS, 2, 4, 1, "reference mirror, 1 uA")
-    for name in ["xmr5"] + [f"xmc{bit}" for bit in range(6)] + ["xmch"]:
+    for name in [f"xmc{bit}" for bit in range(6)] + ["xmch"]:
         row("trimdac", name, NMOS, 2, 2, 1, "DAC cascode, holds the units' Vds")
     for name in [f"xm{side}{bit}" for bit in list("012345") + ["h"] for side in "ab"]:
         row("trimdac", name, NMOS, 1, 0.5, 1, "steering switch")
