@@ -22,6 +22,10 @@ rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
 
+* The supply ramp stops trapezoidal integration with 'timestep too small' at
+* some corners while the DAC's units float before the shifters settle.
+.option method=gear
+
 .control
 save v(out) v(inp)
 tran 50n 420u 0 200n uic
