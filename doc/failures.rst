@@ -19,3 +19,110 @@ With the bias diode's drain tied to ``nbias`` through a 1e-12 ohm resistor,
 ngspice converged to ``nbias`` at -0.3 V with every branch off. The resistor
 was replaced by a 10 kohm rppd (``xrb``), which carries no DC current and
 filters the bench current's noise out of ``nbias``.
+
+Comparator pin pulled the output into the bridge
+------------------------------------------------
+
+The tout switch was first driven from cmp. The tester pin's 20 pF, sitting at
+0 V, pulled the output down to 0.56 V while fb was still closing, and the dip
+reached inp through the short switch: 213 uA into the bridge's source. The tout
+switch now follows the short switch's own enable, so it connects only after fb
+has opened.
+
+Charge kick into inp
+--------------------
+
+Fast switch-gate edges put a 35 uA kick into the bridge's source at each mode
+change. The gate drivers are 0.3 um by 3 um devices, which give edges of about
+10 ns and a kick of 11 to 18 uA at the five corners.
+
+Thin level-shifter margin
+-------------------------
+
+The first latch flipped at dvdd = 0.86 V at ss_cold, 0.22 V below the 1.08 V
+supply. The pull-downs went from 2 um to 4 um wide and the latch PMOS from
+1 um to 2 um long, so it flips at 0.78 V.
+
+No operating point with a cross-coupled break-before-make
+----------------------------------------------------------
+
+The first test network built its non-overlapping enables from cross-coupled
+NOR gates, each waiting on the other's delayed enable. ngspice found no
+operating point for the whole amplifier (Newton, gmin and source stepping all
+failed and the transient fallback stopped). The enables are now feed-forward:
+each switch closes once cmp and a delayed copy of it agree, and opens as soon
+as cmp moves. The gap is 125 to 148 ns at the five corners.
+
+dvdd detector with hysteresis
+-----------------------------
+
+A hysteresis PMOS first held the hold signal until dvdd reached 1.17 V, above
+dvdd at ss_cold. An NMOS assist fixed the level, but its feedback loop and a
+stack of four weak PMOS left operating points with NaN at some codes. The
+detector is now a single weak PMOS against an NMOS sense, with no feedback. It
+releases at 0.72 V at tt and 0.78 V at ss_cold, and dvdd only crosses the
+threshold on its ramps.
+
+DAC reference cascode in triode
+-------------------------------
+
+The headroom bench found the cascode of the DAC's diode with 11 to 14 mV of
+Vds at every corner. A diode taken from the cascode's drain needs its cascode
+gate about a volt lower than the units' cascodes, and ncas serves the units.
+The cascode was removed. The units still see a steady Vds through their own
+cascodes, and the diode's lower Vds costs a fraction of a percent of Iu.
+
+Load cascode squeezed at ff_hot
+-------------------------------
+
+At ff_hot the driver's Vsg fell to 0.67 V, so o1 rose to 2.93 V and the load
+cascode on the output side kept only 6 to 11 mV above Vdsat. The driver's
+overdrive went from 0.22 V to 0.30 V, and the sizing script now holds this
+margin at every corner as a constraint.
+
+Phase margin lost to the pair and the mirror
+--------------------------------------------
+
+With a 4 um long pair and a 6 um long load (for flicker noise) the loop had
+43 degrees at tt and 39.5 at ff_cold, against the script's 61 and 64. The load
+gates put the mirror pole near 6 MHz, and the large pair loaded the input. The
+lengths went to 3 um and 4 um, Rz rose to 3/gm6 so that the zero lands near
+the output pole, and the script's loop model gained the mirror doublet, the
+input pole and the pole of Rz with the o1 node. The script still reads up to
+6.5 degrees high, and its phase budget of 67 degrees at every corner covers
+that.
+
+Phase margin at ff_hot
+----------------------
+
+The first resized design held 63.5 degrees at ff_cold, where the script
+checked, and only 54.5 at ff_hot, under the 55-degree row. The nulling zero
+moves up at ff_hot, where Rz is at its bcs low and gm6 is hot. The script now
+checks the phase margin at every corner, and Rz is 3/gm6.
+
+Trim step above the script's prediction
+---------------------------------------
+
+The trim bench read the step 3.6% above the script at ss_hot (0.351 against
+0.339 mV). Iu is 4% above Ipair/1024 in the amplifier, because the DAC's
+reference unit and its PMOS mirror run at a larger Vds than the tail and the
+fitted lambda underrates this. The script now carries a 4% model error in the
+step constraint, which moved the step at ss_hot to 0.33 mV.
+
+Load cascode gm 3.6% off
+------------------------
+
+The sizing test found the PMOS load cascode's gm 3.6% below the script at tt.
+The script gave it the load's current, but the DAC's current leaves at the fold
+node, so the cascode carries only the pair's. It now sizes the cascode at Id.
+
+Operating points at tight tolerances
+------------------------------------
+
+With reltol 1e-6 the amplifier's operating point failed Newton, gmin and
+source stepping, and at some codes the transient fallback failed too. A DC
+sweep of the code fell back to a transient at every point. The trim bench now
+steps through the 64 codes in one transient and reads each window's end, which
+agrees with converged operating points to the nanovolt and takes 35 s. The
+production bench runs its operating points at reltol 1e-4, where converged
+offsets agree with tighter runs within a microvolt.

@@ -229,6 +229,65 @@ def sweep_offsets():
     return list(table["offset"])
 
 
+HELD_BENCH = """\
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+
+* dvdd first, then vdd at the low end of its range, then at the high end
+Vvdd vdd 0 pwl(0 0 20u 0 30u {low} 150u {low} 160u {high})
+Vdvdd dvdd 0 pwl(0 0 10u {{dvdd}})
+Ibias vdd ibias pwl(0 0 20u 0 30u 10u)
+
+Vsource source 0 1.7
+Rsource source inp 1k
+Cload out 0 10p
+Rtout tout 0 10meg
+Ratest atest 0 10meg
+
+* the register holds the code, driven from dvdd
+{drivers}
+Vcmp drivecmp 0 0
+Rcmp drivecmp cmp 1k
+Vmon drivemon 0 0
+Rmon drivemon mon 1k
+
+.option method=gear reltol=1e-4
+
+.control
+option temp = {temp}
+save v(out) v(inp)
+tran 50n 280u 0 200n uic
+let offset = v(out) - v(inp)
+meas tran held_low find offset at=148u
+meas tran held_high find offset at=278u
+.endc
+"""
+
+
+def held_offsets(code, temp_c):
+    """Buffer offsets at the low and the high supply with the code held.
+
+    Operating points at a new temperature failed for some seeds, so each
+    temperature runs as a power-up transient, dvdd first and then vdd, read
+    once settled at each supply.
+    """
+    drivers = "\n".join(f"Ecode{bit} drive{bit} 0 dvdd 0 {code >> bit & 1}\nRcode{bit} drive{bit} code{bit} 1k"
+                         for bit in reversed(range(procedure.BITS)))
+    bench = HELD_BENCH.format(low=HELD_SUPPLIES_V[0], high=HELD_SUPPLIES_V[1], drivers=drivers, temp=temp_c)
+    deck = "\n".join([f"Majtrim held offset at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"held_{temp_c}"
+    figures = ngspice.as_dict(ngspice.run(deck, folder, name="held"))
+    temps = re.findall(r"analysis at TEMP = (\S+)", (folder / "held.log").read_text())
+    if not temps or any(abs(float(value) - temp_c) > 1e-6 for value in temps):
+        raise MeasureError(f"held run at {temp_c} C ran at {temps} C")
+    values = []
+    for name in ("held_low", "held_high"):
+        found = figures.get(name, [])
+        if len(found) != 1:
+            raise MeasureError(f"held run at {temp_c} C printed {name} as {found}")
+        values.append(found[0])
+    return values
+
+
 def trim_part(tester):
     clock = {}
 
@@ -249,10 +308,9 @@ def trim_part(tester):
     start = time.monotonic()
     held = []
     for temp_c in HELD_TEMPS_C:
-        for supply_v in HELD_SUPPLIES_V:
-            tester.conditions(temp_c, supply_v, TRIM_INPUT_V)
-            held.append(tester.offset())
-            print(f"held at {temp_c} C, {supply_v} V: {1e3 * held[-1]:+.4f} mV")
+        for supply_v, offset in zip(HELD_SUPPLIES_V, held_offsets(code, temp_c)):
+            held.append(offset)
+            print(f"held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
     clock["held"] = time.monotonic() - start
 
     # buffer-mode sweep, for comparison only: the trim bench's transient through

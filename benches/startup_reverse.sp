@@ -1,0 +1,37 @@
+Majtrim start-up with dvdd first and the analog supply 100 us later
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+.include cells/majtrim.sp
+
+* dvdd ramps at once, vdd 100 us later
+vsupply vdd 0 pwl(0 0 100u 0 110u {vdd})
+vlogic dvdd 0 pwl(0 0 10u {dvdd})
+ibias vdd ibias pwl(0 0 100u 0 110u 10u)
+
+vsource source 0 1.7
+rsource source inp 1k
+cload out 0 10p
+
+* The register drives code 32 from dvdd, as after its reset.
+ecode5 drive5 0 dvdd 0 1
+rcode5 drive5 code5 1k
+rcode4 0 code4 1k
+rcode3 0 code3 1k
+rcode2 0 code2 1k
+rcode1 0 code1 1k
+rcode0 0 code0 1k
+rcmp 0 cmp 1k
+rmon 0 mon 1k
+
+* The supply ramp stops trapezoidal integration with 'timestep too small' at
+* some corners while the DAC's units float before the shifters settle.
+.option method=gear
+
+.control
+save v(out) v(inp)
+tran 50n 400u 0 200n uic
+meas tran after find v(out) at=400u
+meas tran input_after find v(inp) at=400u
+let error_after = abs(after - input_after)*1e3
+echo "error_mv = $&error_after"
+.endc
+.end

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it.
+They worked concrete cases through it by hand and reported only faults they
+could show. A second reading of the plan later added two cases (S1 and S2).
+Each finding below has the test or run that covers it and its result on the
+present design. Results name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - R1
+     - The DAC's mid-scale offset and the major-carry step error are the same
+       current error. Budgeted at 0.3 mV, about half of 30 seeds would exceed
+       a 0.40 mV step.
+     - breaks trim_step_seeds
+     - The DAC has its own reference (one tail unit) and an array of unit
+       devices. The sizing script sets the unit area for a carry-step sigma of
+       0.06 step (0.89 um by 43.2 um units).
+     - ``trim`` bench over 30 seeds, which prints the steps beside the 31 to
+       32 carry (``carry_step_mv``). Row ``trim_step_seeds``.
+   * - R2
+     - A gm/Id window cannot hold step and range at every corner, and the
+       tracking diode's current inflates the step.
+     - breaks trim_step or trim_range
+     - The script constrains the step at ss_hot and the range at ff_cold
+       directly. Iu is Ipair/1024, with the diode's current taken out.
+     - ``trim`` bench at five corners. Schematic at tt (``signoff sim``, this
+       design): step 0.29 mV, range 9.0 mV. ss_hot: step 0.33 mV. The
+       script's prediction is printed in ``sizing/operating_points.csv``.
+   * - R3
+     - A square law fitted in strong inversion puts the pair's gm 18 to 26%
+       high near gm/Id 14.
+     - breaks ugf and trim_step
+     - ``sizing/fit.py`` fits KP and VT locally at each reference
+       transistor's current density and source voltage. ``sizing/size.py``
+       corrects and sizes again until single-device gm agrees within 3%.
+     - ``tests/test_sizing.py`` compares the predicted gm of every reference
+       transistor with the amplifier's own operating point at tt and ss_hot,
+       failing above 3%. Passes; the script's last pass agrees within 0.33%.
+   * - R4
+     - UGF at ss_hot has under 5% margin once the loop, not gm1/Cc, is used.
+     - erodes ugf
+     - The script reports the loop's UGF with the output pole, the nulling
+       zero, the mirror doublet and the input pole, and holds it above 4.4 MHz
+       at ss_hot.
+     - ``openloop`` bench at five corners (rows ``ugf``, ``phase_margin``).
+       Extracted figures wait for the drawn core.
+   * - R5
+     - With vdd up and dvdd absent the level-shifter latches settle by
+       mismatch, so cmp may rail the output into the bridge.
+     - breaks the circuit
+     - A dvdd detector holds every shifter at code 32 and buffer mode. Benches
+       drive code and mode from dvdd.
+     - ``startup`` bench (dvdd absent 200 us, then up) at five corners, and
+       the ``lvlshift`` block bench (rows ``shifter_hold``,
+       ``shifter_follow``). The reverse order (dvdd first) is not run yet and
+       is listed in ``signoff/pending``.
+   * - R6
+     - Near the flip the open-loop output moves at Iu/Cc, so a short wait per
+       decision leaves up to 1.8 mV.
+     - breaks residual_27c on the tester
+     - Six decisions, each waiting 3 ms (``trim/procedure.py``).
+     - ``production`` bench prints the chosen code beside the best code of a
+       64-code sweep. The wait is checked by the ``decision`` bench (S1). The
+       transient of a whole search at the procedure's timing is not run yet.
+   * - R7
+     - The headroom budget left out the body effect at ss_cold.
+     - erodes margin
+     - The script takes thresholds at the real source voltage and holds the
+       tail, pair and cascode margins. The tail is not cascoded.
+     - ``headroom`` bench: Vds minus Vdsat of every analog device at 1.4 and
+       2.0 V, at five corners (row ``headroom``, at least 50 mV).
+   * - R8
+     - Leaving comparator mode, both loop switches conduct for tens of ns and
+       the railed output drives the bridge.
+     - disturbs the bridge
+     - Break-before-make enables in ``testnet``, with no feedback loop.
+     - ``testnet`` block bench at five corners (rows ``break_before_make`` and
+       ``bridge_kick``).
+   * - R9
+     - An extracted core renumbers and splits devices, so a model that reads
+       draws by schematic path finds the wrong device.
+     - breaks model_agreement once drawn
+     - The model finds roles by terminal nets.
+     - Not built yet: the model and the drawn core are in ``signoff/pending``.
+   * - R10
+     - CI time of linear searches and long transients.
+     - can fail CI
+     - Successive approximation in production, one transient through all
+       codes for trim and supply, and each bench's wall time recorded.
+     - The README lists each bench's wall time at tt.
+   * - S1
+     - With the threshold halfway between codes, a decision can come with an
+       overdrive near zero, and from the opposite rail the output needs more
+       than the plan's 0.5 ms wait.
+     - breaks residual_27c on the tester
+     - The wait is 3 ms. The budget then carries at most 0.1 step of extra
+       residual from a misread decision.
+     - ``decision`` bench: open-loop core and second stage, 23 uV (0.1 of the
+       smallest step) from either rail, at five corners (row
+       ``decision_wait``, at most 3000 us).
+   * - S2
+     - The step limit holds at every corner, but mismatch was run at tt only,
+       and a nominal 0.38 mV at ss_hot grows past 0.40 mV with the carry's
+       mismatch.
+     - breaks trim_step at slow corners
+     - The script holds the nominal step at ss_hot times (1 + 3 x 0.06) at
+       0.40 mV, with the model's own 4% error added.
+     - Row ``trim_step_seeds_ss_hot``: the ``trim`` bench over 30 seeds at
+       ss_hot.
