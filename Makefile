@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/majtrim.toml
 TT_BENCHES := openloop trim production supply noise follow step startup
 
-.PHONY: all deps fit sizes typical check test signoff clean
+.PHONY: all deps fit sizes typical timed check test signoff clean
 
 all: sizes typical
 
@@ -30,6 +30,11 @@ typical: deps
 		cat build/typical/$$bench.txt; \
 		if grep -q "not measured" build/typical/$$bench.txt; then exit 1; fi; \
 	done
+
+# Minutes per seed, so it stays out of check.
+timed: deps
+	mkdir -p build/timed
+	$(PYTHON) trim/timed.py --corner tt --seeds 1 2 3 --rundir build/timed --out build/timed/results.txt
 
 check: test signoff
 

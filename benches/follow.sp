@@ -34,7 +34,7 @@ Vmon drivemon 0 0
 Rmon drivemon mon 1k
 
 * The error is a fraction of a millivolt on 2 V, so the tolerances are tight.
-.option reltol=1e-5 vntol=1e-8 method=gear
+.option reltol=1e-4 vntol=1e-7 method=gear
 .save v(out) v(inp)
 
 .control

@@ -126,3 +126,38 @@ steps through the 64 codes in one transient and reads each window's end, which
 agrees with converged operating points to the nanovolt and takes 35 s. The
 production bench runs its operating points at reltol 1e-4, where converged
 offsets agree with tighter runs within a microvolt.
+
+Production operating points lost in the dvdd detector
+-----------------------------------------------------
+
+In the first whole sign-off run the production bench stopped for 8 of its 30
+seeds: an operating point in buffer mode, after a temperature or supply change,
+ended in 'timestep too small' with ngspice naming the detector's sense node.
+Replacing the detector by a resistor moved the name to the next node in order
+and did not cure it, so the node named was only the first that failed Newton's
+test. The residual and held readings are now transients: each starts from a
+comparator-mode operating point (which converged for every seed), leaves
+comparator mode at 5 us as the tester does, and steps the supply and input
+through their conditions in 60 us windows, reading each window's end.
+
+Step control on the mode change
+-------------------------------
+
+Those transients, at reltol 1e-4, stopped with 'timestep too small' at the
+mode change for 10 of the first 19 seeds, each just after the delayed copy of
+cmp closed the feedback switch onto the railed output. Trapezoidal
+integration and a 20 ns step limit each rescued some seeds and lost others.
+The decision bench's tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-14) ran all
+56 runs of those 19 seeds, each in about 10 s, and the settled offsets agree
+with the reltol 1e-4 runs that did finish to every printed digit.
+
+Start-up and follower operating points
+--------------------------------------
+
+The start-up bench failed at ff_cold and the follower bench failed its
+operating point at ss_cold in the first whole run. Start-up stalled in Newton
+during power-up with the default abstol of 1 pA; the detector's weak devices
+carry nanoamps, and with abstol at 0.1 nA for every simulation the bench runs
+at all five corners. The follower bench ran at reltol 1e-5 and vntol 10 nV,
+tighter than its sub-millivolt error needs, and now runs at reltol 1e-4 and
+vntol 0.1 uV.

@@ -60,6 +60,10 @@ Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
 
+* With dvdd up the detector's node sits near ground; starting Newton there
+* avoids the detector's stalls that the transient fallback cannot mend.
+.nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
+
 * Tighter tolerances leave this circuit with no operating point at some
 * conditions; at these, converged offsets agree with reltol 1e-6 runs within
 * a microvolt.
@@ -229,61 +233,79 @@ def sweep_offsets():
     return list(table["offset"])
 
 
-HELD_BENCH = """\
+BUFFER_BENCH = """\
 xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
 
-* dvdd first, then vdd at the low end of its range, then at the high end
-Vvdd vdd 0 pwl(0 0 20u 0 30u {low} 150u {low} 160u {high})
-Vdvdd dvdd 0 pwl(0 0 10u {{dvdd}})
-Ibias vdd ibias pwl(0 0 20u 0 30u 10u)
+* supply and input step through the conditions, one window each
+Vvdd vdd 0 pwl({supply})
+Vdvdd dvdd 0 {{dvdd}}
+Ibias vdd ibias 10u
 
-Vsource source 0 1.7
+Vsource source 0 pwl({input})
 Rsource source inp 1k
 Cload out 0 10p
 Rtout tout 0 10meg
 Ratest atest 0 10meg
 
-* the register holds the code, driven from dvdd
+* the register holds the code, and leaves comparator mode after 5 us
 {drivers}
-Vcmp drivecmp 0 0
+Vcmp drivecmp 0 pwl(0 {{dvdd}} 5u {{dvdd}} 5.001u 0)
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
 
-.option method=gear reltol=1e-4
+* The switches change state on a slewing output here, and with reltol 1e-4
+* the step control ran into 'timestep too small' for a third of the seeds; the
+* decision bench's tolerances carried all 56 such runs of 19 seeds through.
+.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
 option temp = {temp}
 save v(out) v(inp)
-tran 50n 280u 0 200n uic
+tran 50n {stop}u 0 200n
 let offset = v(out) - v(inp)
-meas tran held_low find offset at=148u
-meas tran held_high find offset at=278u
+{reads}
 .endc
 """
 
+WINDOW_US = 60
+START_US = 5
 
-def held_offsets(code, temp_c):
-    """Buffer offsets at the low and the high supply with the code held.
 
-    Operating points at a new temperature failed for some seeds, so each
-    temperature runs as a power-up transient, dvdd first and then vdd, read
-    once settled at each supply.
+def buffer_offsets(code, temp_c, conditions):
+    """Buffer offsets at each (supply, input) condition with the code held.
+
+    Operating points in buffer mode failed for some seeds at some conditions,
+    while comparator-mode ones did not. So each run starts from a comparator
+    operating point, leaves comparator mode as the tester does, and steps the
+    supply and input through the conditions in one transient.
     """
+    supply, level = [], []
+    for index, (supply_v, input_v) in enumerate(conditions):
+        start = START_US + index * WINDOW_US
+        supply += [f"{start}u {supply_v}", f"{start + WINDOW_US - 1}u {supply_v}"]
+        level += [f"{start}u {input_v}", f"{start + WINDOW_US - 1}u {input_v}"]
+    first_supply, first_input = conditions[0]
+    supply = [f"0 {first_supply}"] + supply
+    level = [f"0 {first_input}"] + level
+    reads = "\n".join(f"meas tran offset_{index} find offset at={START_US + (index + 1) * WINDOW_US - 2}u"
+                      for index in range(len(conditions)))
     drivers = "\n".join(f"Ecode{bit} drive{bit} 0 dvdd 0 {code >> bit & 1}\nRcode{bit} drive{bit} code{bit} 1k"
                          for bit in reversed(range(procedure.BITS)))
-    bench = HELD_BENCH.format(low=HELD_SUPPLIES_V[0], high=HELD_SUPPLIES_V[1], drivers=drivers, temp=temp_c)
-    deck = "\n".join([f"Majtrim held offset at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
-    folder = Path(os.environ["SIGNOFF_DIR"]) / f"held_{temp_c}"
-    figures = ngspice.as_dict(ngspice.run(deck, folder, name="held"))
-    temps = re.findall(r"analysis at TEMP = (\S+)", (folder / "held.log").read_text())
+    bench = BUFFER_BENCH.format(supply=" ".join(supply), input=" ".join(level), drivers=drivers,
+                                temp=temp_c, stop=START_US + len(conditions) * WINDOW_US, reads=reads)
+    name = f"buffer_{temp_c}"
+    deck = "\n".join([f"Majtrim buffer offsets at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    figures = ngspice.as_dict(ngspice.run(deck, folder, name=name))
+    temps = re.findall(r"analysis at TEMP = (\S+)", (folder / f"{name}.log").read_text())
     if not temps or any(abs(float(value) - temp_c) > 1e-6 for value in temps):
-        raise MeasureError(f"held run at {temp_c} C ran at {temps} C")
+        raise MeasureError(f"buffer run at {temp_c} C ran at {temps} C")
     values = []
-    for name in ("held_low", "held_high"):
-        found = figures.get(name, [])
+    for index in range(len(conditions)):
+        found = figures.get(f"offset_{index}", [])
         if len(found) != 1:
-            raise MeasureError(f"held run at {temp_c} C printed {name} as {found}")
+            raise MeasureError(f"buffer run at {temp_c} C printed offset_{index} as {found}")
         values.append(found[0])
     return values
 
@@ -297,18 +319,17 @@ def trim_part(tester):
     clock["search"] = time.monotonic() - start
 
     start = time.monotonic()
-    tester.write(code, cmp=False)
-    residual = []
-    for input_v in RESIDUAL_INPUTS_V:
-        tester.conditions(procedure.TRIM_TEMP_C, tester.supply, input_v)
-        residual.append(tester.offset())
-        print(f"residual at {input_v} V: {1e6 * residual[-1]:+.2f} uV")
+    conditions = [(tester.supply, input_v) for input_v in RESIDUAL_INPUTS_V]
+    residual = buffer_offsets(code, procedure.TRIM_TEMP_C, conditions)
+    for input_v, offset in zip(RESIDUAL_INPUTS_V, residual):
+        print(f"residual at {input_v} V: {1e6 * offset:+.2f} uV")
     clock["residual"] = time.monotonic() - start
 
     start = time.monotonic()
     held = []
     for temp_c in HELD_TEMPS_C:
-        for supply_v, offset in zip(HELD_SUPPLIES_V, held_offsets(code, temp_c)):
+        conditions = [(supply_v, TRIM_INPUT_V) for supply_v in HELD_SUPPLIES_V]
+        for supply_v, offset in zip(HELD_SUPPLIES_V, buffer_offsets(code, temp_c, conditions)):
             held.append(offset)
             print(f"held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
     clock["held"] = time.monotonic() - start

@@ -21,6 +21,7 @@ DVDD_V = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot":
 CELLS = ("bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect", "lvlshift", "majtrim")
 DRIVERS = ("code5", "code4", "code3", "code2", "code1", "code0", "cmp", "mon")
 DRIVER_LINE = re.compile(r"^V(code[0-5]|cmp|mon) (drive\w+) 0 (\S+)$", re.MULTILINE)
+TEMP_LINE = re.compile(r"^\.temp \S+$", re.MULTILINE)
 PAIR_DRAW = "@n.xdut.xcore.x1.xm1.nsg13_hv_nmos[delvto]"
 
 SETTLE_S = 20e-6
@@ -28,6 +29,8 @@ GAP_S = 5e-6
 EDGE_S = 1e-9
 PRINT_STEP_S = 0.1e-6
 MAX_STEP_S = 1e-6
+
+SWEEP_LIMIT_V = 0.1
 
 # Every stretch of transient must answer within the session's reply limit.
 PIECES = 3
@@ -43,7 +46,12 @@ class Schedule:
 
 
 class Drivers:
-    """PWL register drivers with an edge at every window start."""
+    """PWL register drivers with an edge at every window start.
+
+    Every edge time is in the sources before the transient starts, and a load
+    only changes values. With PWL points added during a pause, the step onto
+    the new edge ended in 'timestep too small' just short of it.
+    """
 
     def __init__(self, schedule, level, initial):
         self.level = level
@@ -89,7 +97,11 @@ def timed_bench(level, bench=BENCH):
 
 
 def deck(title, corner, seed, bench):
-    lines = [title, ngspice.header(corner, mismatch=True, seed=seed), f".param dvdd={DVDD_V[corner]}"]
+    """Kit header with mismatch, the cells and a bench, at the trim temperature."""
+    header, count = TEMP_LINE.subn(f".temp {procedure.TRIM_TEMP_C}", ngspice.header(corner, mismatch=True, seed=seed))
+    if count != 1:
+        raise MeasureError(f"the {corner} header sets the temperature {count} times")
+    lines = [title, header, f".param dvdd={DVDD_V[corner]}"]
     for cell in CELLS:
         path = ROOT / "cells" / f"{cell}.sp"
         if not path.is_file():
@@ -167,11 +179,10 @@ def timed_search(corner, seed, folder):
         session.command("echo ready")
         supply = session.value("let supply = @vvdd[dc]\nprint supply", "supply")
         draw = session.value(f"let draw = {PAIR_DRAW}\nprint draw", "draw")
-        session.command(f"option temp = {procedure.TRIM_TEMP_C}\nsave v(tout)\nset wr_singlescale\nset wr_vecnames")
+        session.command("save v(tout)\nset wr_singlescale\nset wr_vecnames")
 
-        code = 0
-        for index, bit in enumerate(reversed(range(procedure.BITS))):
-            trial = code | (1 << bit)
+        def decide(trial):
+            index = len(decisions)
             start, end = schedule.starts[index], schedule.ends[index]
             drivers.load(index, trial, cmp=True)
             session.command(drivers.commands())
@@ -194,10 +205,10 @@ def timed_search(corner, seed, folder):
             reading, crossing, reached = read_window(session.folder / f"window_{index}.txt", start, end, 0.5 * supply)
             if index + 1 < len(schedule.starts) and reached >= schedule.starts[index + 1]:
                 raise ngspice.SimError(f"the pause at {reached:g} s ran into the next window")
-            if reading <= 0:
-                code = trial
             decisions.append({"code": trial, "reading": reading, "crossing": crossing})
+            return reading > 0
 
+        code = procedure.search(decide)
         session.command("delete all")
         run_piece(session, "resume", "piece_end", pauses=False)
     return code, decisions, draw
@@ -219,39 +230,48 @@ def settled_search(corner, seed, folder):
             return reading > 0
 
         code = procedure.search(decide)
+    return code, decisions, draw
 
-        # The comparator flips halfway between the buffer offsets of code - 1 and code.
-        offsets = {}
-        for decision in decisions:
-            for neighbour in (decision["code"] - 1, decision["code"]):
-                if neighbour not in offsets:
-                    tester.write(neighbour, cmp=False)
-                    offsets[neighbour] = tester.offset()
-            decision["overdrive"] = 0.5 * (offsets[decision["code"] - 1] + offsets[decision["code"]])
-        fallbacks = tester.fallbacks
-    return code, decisions, draw, fallbacks
+
+def sweep_offsets(corner, seed, folder):
+    """Buffer-mode offsets at every code, from the trim bench's transient."""
+    bench = (ROOT / "benches" / "trim.sp").read_text().splitlines()
+    body = [line for line in bench[1:]
+            if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end"]
+    text = deck(f"Majtrim buffer offsets at every code, seed {seed}", corner, seed, "\n".join(body))
+    ngspice.run(text, folder, name="sweep")
+    temps = re.findall(r"analysis at TEMP = (\S+)", (Path(folder) / "sweep.log").read_text())
+    if not temps or any(abs(float(value) - procedure.TRIM_TEMP_C) > 1e-6 for value in temps):
+        raise MeasureError(f"the sweep ran at {temps} C, not {procedure.TRIM_TEMP_C} C")
+    offsets = read_wrdata(Path(folder) / "trim_offsets.txt", ["offset"])["offset"]
+    if len(offsets) != procedure.CODES:
+        raise MeasureError(f"the sweep wrote {len(offsets)} offsets, not {procedure.CODES}")
+    if np.max(np.abs(offsets)) > SWEEP_LIMIT_V:
+        raise MeasureError(f"the sweep holds an offset of {np.max(np.abs(offsets)):g} V, so a code did not settle")
+    return offsets
 
 
 def crossing_text(crossing):
     return "none" if crossing is None else f"{1e6 * crossing:.1f}"
 
 
-def report_seed(seed, settled, timed, clock, fallbacks):
+def report_seed(seed, settled, timed, offsets, clock):
+    """Lines of the results for one seed."""
     settled_code, settled_decisions = settled
     timed_code, timed_decisions = timed
-    lines = [f"seed {seed}: settled code {settled_code}, timed code {timed_code}"
-             f"{'' if settled_code == timed_code else ', DIFFERENT'}",
+    best, expected = procedure.expected_codes(offsets)
+    lines = [f"seed {seed}: code {settled_code} settled, {timed_code} timed"
+             f"{'' if settled_code == timed_code else ' (different)'}, the sweep expects {expected} (best {best})",
              f"{'decision':>8} {'code':>4} {'overdrive_uv':>12} {'settled_v':>10} {'timed_v':>10} {'crossing_us':>11}"]
-    for number, (op, transient) in enumerate(zip(settled_decisions, timed_decisions), start=1):
-        code = f"{transient['code']}" if op["code"] == transient["code"] else f"{op['code']}/{transient['code']}"
-        lines.append(f"{number:>8} {code:>4} {1e6 * op['overdrive']:>+12.1f} {op['reading']:>+10.4f} "
+    for number, (point, transient) in enumerate(zip(settled_decisions, timed_decisions), start=1):
+        code = point["code"] if point["code"] == transient["code"] else f"{point['code']}/{transient['code']}"
+        overdrive = 0.5 * (offsets[transient["code"] - 1] + offsets[transient["code"]])
+        lines.append(f"{number:>8} {code:>4} {1e6 * overdrive:>+12.1f} {point['reading']:>+10.4f} "
                      f"{transient['reading']:>+10.4f} {crossing_text(transient['crossing']):>11}")
     used = [decision["crossing"] for decision in timed_decisions if decision["crossing"] is not None]
-    lines.append(f"latest crossing {crossing_text(max(used) if used else None)} us of the "
+    lines.append(f"latest crossing {crossing_text(max(used) if used else None)} us into the "
                  f"{1e6 * procedure.WAIT_S:.0f} us wait")
-    if fallbacks:
-        lines.append(f"{fallbacks} buffer-mode operating points converged only as a transient")
-    lines.append(f"wall time: settled {clock['settled']:.1f} s, timed {clock['timed']:.1f} s")
+    lines.append("wall time: " + ", ".join(f"{phase} {seconds:.1f} s" for phase, seconds in clock.items()))
     return lines
 
 
@@ -266,10 +286,13 @@ def main():
         args.out.unlink(missing_ok=True)
 
     process, supply, _, passives = ngspice.CORNERS[args.corner]
-    lines = [f"Trim search at {args.corner} ({process}, {passives}, {supply} V) and {procedure.TRIM_TEMP_C} C, "
-             f"{1e3 * procedure.WAIT_S:g} ms per decision, settled against timed",
-             "overdrive: mean buffer offset of code - 1 and code; settled_v, timed_v: tout - vdd/2 at the decision; "
-             "crossing: last crossing of vdd/2 from the window start", ""]
+    lines = [f"Trim search at {args.corner} ({process}, {passives}, {supply} V, dvdd {DVDD_V[args.corner]} V) "
+             f"and {procedure.TRIM_TEMP_C} C, {1e3 * procedure.WAIT_S:g} ms per decision",
+             "overdrive_uv  mean buffer offset of code - 1 and code, from the trim bench's sweep",
+             "settled_v     tout - vdd/2 at the decision, from an operating point",
+             "timed_v       tout - vdd/2 at the end of the wait, from one transient over all decisions",
+             "crossing_us   last crossing of vdd/2 after the code load, none if tout kept its side",
+             ""]
     print("\n".join(lines), flush=True)
 
     differ = []
@@ -278,21 +301,25 @@ def main():
         clock = {}
         try:
             start = time.monotonic()
-            settled_code, settled_decisions, settled_draw, fallbacks = settled_search(args.corner, seed, folder / "settled")
+            settled_code, settled_decisions, settled_draw = settled_search(args.corner, seed, folder / "settled")
             clock["settled"] = time.monotonic() - start
 
             start = time.monotonic()
             timed_code, timed_decisions, timed_draw = timed_search(args.corner, seed, folder / "timed")
             clock["timed"] = time.monotonic() - start
-        except (ngspice.SimError, MeasureError) as error:
+
+            start = time.monotonic()
+            offsets = sweep_offsets(args.corner, seed, folder / "sweep")
+            clock["sweep"] = time.monotonic() - start
+            block = report_seed(seed, (settled_code, settled_decisions), (timed_code, timed_decisions), offsets, clock)
+        except (ngspice.SimError, MeasureError, ValueError) as error:
             sys.exit(f"timed: seed {seed}: {error}")
 
-        # Both decks must hold the same part.
+        # Both searches must see the same part.
         if timed_draw != settled_draw:
             sys.exit(f"timed: seed {seed}: the pair's threshold draw is {timed_draw} V in the timed deck "
                      f"and {settled_draw} V in the settled one")
 
-        block = report_seed(seed, (settled_code, settled_decisions), (timed_code, timed_decisions), clock, fallbacks)
         print("\n".join(block) + "\n", flush=True)
         lines += [*block, ""]
         if timed_code != settled_code:

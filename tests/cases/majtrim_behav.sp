@@ -34,8 +34,21 @@ Btout tout vss v = v(bcmp)*v(vdd, vss)*(0.5 + 0.5*tanh(v(trim, vss)/1u))
 Batest atest vss v = v(bmon)*0.8
 Rsense sense vss 1g
 
+* dvdd detector nodes, which the production bench presets
+xshift vss standin_shift
+
 * supplies and bias
 Ivdd vdd vss 347u
 Idvdd dvdd vss 1u
 Rbias ibias vss 60k
 .ends majtrim
+
+.subckt standin_shift vss
+xdetect vss standin_detect
+Rhold hold vss 1meg
+.ends standin_shift
+
+.subckt standin_detect vss
+Rdetect detect vss 1meg
+Rdetect_b detect_b vss 1meg
+.ends standin_detect
