@@ -22,9 +22,10 @@ rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
 
-* The supply ramp stops trapezoidal integration with 'timestep too small' at
-* some corners while the DAC's units float before the shifters settle.
-.option method=gear
+* The vdd ramp ended in 'timestep too small' with trapezoidal integration, and
+* with gear at default tolerances at ss_cold and ff_cold, so we run it at the
+* decision bench's tolerances.
+.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
 save v(out) v(inp)

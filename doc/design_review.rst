@@ -61,16 +61,21 @@ present design. Results name the run that made them.
        drive code and mode from dvdd.
      - ``startup`` bench (dvdd absent 200 us, then up) at five corners, and
        the ``lvlshift`` block bench (rows ``shifter_hold``,
-       ``shifter_follow``). The reverse order (dvdd first) is not run yet and
-       is listed in ``signoff/pending``.
+       ``shifter_follow``). The reverse order, dvdd first, is the
+       ``startup_reverse`` bench (row ``startup_dvdd_first``).
    * - R6
      - Near the flip the open-loop output moves at Iu/Cc, so a short wait per
        decision leaves up to 1.8 mV.
      - breaks residual_27c on the tester
      - Six decisions, each waiting 3 ms (``trim/procedure.py``).
      - ``production`` bench prints the chosen code beside the best code of a
-       64-code sweep. The wait is checked by the ``decision`` bench (S1). The
-       transient of a whole search at the procedure's timing is not run yet.
+       64-code sweep. The wait is checked by the ``decision`` bench (S1).
+       ``make timed`` runs the whole search as one transient at the
+       procedure's timing, seeds 1 to 3 at tt. On 2026-12-25 it chose the
+       settled search's code for all three (32, 31, 31), each the sweep's best,
+       and tout crossed mid-supply at most 12.6 us into a wait. The smallest
+       overdrive of those searches was 65 uV, so the slow case near the flip
+       rests on the ``decision`` bench.
    * - R7
      - The headroom budget left out the body effect at ss_cold.
      - erodes margin

@@ -161,3 +161,12 @@ carry nanoamps, and with abstol at 0.1 nA for every simulation the bench runs
 at all five corners. The follower bench ran at reltol 1e-5 and vntol 10 nV,
 tighter than its sub-millivolt error needs, and now runs at reltol 1e-4 and
 vntol 0.1 uV.
+
+Start-up with dvdd first
+------------------------
+
+The first whole run of the ``startup_reverse`` bench stopped at ss_cold and
+ff_cold with 'timestep too small' near 108 us, on the vdd ramp. The buffer
+error at the other three corners was 0.14 to 0.17 mV. At the decision bench's
+tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-14) all five corners finish,
+with 0.12 to 0.17 mV.
