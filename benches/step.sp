@@ -35,8 +35,13 @@ Vmon drivemon 0 0
 Rmon drivemon mon 1k
 
 * Gear overstates the ringing at coarse steps (0.4 points of overshoot
-* at 5 ns, 0.06 at 2 ns), so the step is held to 2 ns.
-.option reltol=1e-5 vntol=1e-8 method=gear
+* at 5 ns, 0.06 at 2 ns), so the step is held to 2 ns. At reltol 1e-5 the
+* operating point fell back to a transient start at tt and ss_cold, and
+* reltol 1e-4 reads the same overshoot at ff_hot (7.498 against 7.497%).
+.option reltol=1e-4 vntol=1e-8 method=gear
+
+* From ground, Newton failed, so it starts at the input level.
+.nodeset v(out)=1.4 v(xdut.inn)=1.4
 .save v(out)
 
 .control

@@ -26,6 +26,10 @@ rcode5 drive5 code5 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
 
+* From ground, Newton failed and ngspice fell back to a transient start, so
+* Newton starts at the input level.
+.nodeset v(out)=1.7 v(xdut.inn)=1.7
+
 .control
 save i(vsupply)
 tran 10n 128u 0 50n

@@ -38,6 +38,10 @@ Rmon drivemon mon 1k
 * operating point's value within a microvolt, and is three times faster.
 .option method=gear reltol=1e-4
 
+* From ground, Newton failed and ngspice fell back to a transient start, so
+* Newton starts at the input level.
+.nodeset v(out)=1.7 v(xdut.inn)=1.7
+
 .control
 save v(out) v(inp)
 tran 10n 192u 0 200n

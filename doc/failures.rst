@@ -170,3 +170,13 @@ ff_cold with 'timestep too small' near 108 us, on the vdd ramp. The buffer
 error at the other three corners was 0.14 to 0.17 mV. At the decision bench's
 tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-14) all five corners finish,
 with 0.12 to 0.17 mV.
+
+Operating points by transient fallback
+--------------------------------------
+
+The sign-off noted that the trim, supply and step benches reached their first
+operating point only through ngspice's transient fallback, at tt and at
+ss_cold, which left the trim bench's start 22 uV from the converged point.
+Newton from ground failed, and so did gmin and source stepping. A nodeset of
+out and inn at the input level lets Newton converge, except in the step bench
+at reltol 1e-5, which now runs at 1e-4 with the same overshoot.

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sim import ngspice  # noqa: E402
+from standin import with_params  # noqa: E402
 
 DECK = ROOT / "benches" / "decision.sp"
 STANDIN = ROOT / "tests" / "cases" / "decision_behav.sp"
@@ -18,11 +19,7 @@ OVERDRIVE = 23e-6
 
 
 def standin(**params):
-    text = STANDIN.read_text()
-    for name, value in params.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
-        assert count == 1, name
-    return text
+    return with_params(STANDIN, **params)
 
 
 def deck(cells, overdrive=None):

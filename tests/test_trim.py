@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure import read_figures, read_wrdata  # noqa: E402
 from sim import ngspice  # noqa: E402
 from trim import procedure  # noqa: E402
+from standin import with_params  # noqa: E402
 
 STANDIN = ROOT / "tests" / "cases" / "majtrim_behav.sp"
 STEP = 0.26e-3
@@ -81,11 +82,7 @@ def test_expected_codes_reject_a_short_sweep():
 # decks on the stand-in
 
 def standin(**params):
-    text = STANDIN.read_text()
-    for name, value in params.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
-        assert count == 1, name
-    return text
+    return with_params(STANDIN, **params)
 
 
 def header():

@@ -34,7 +34,8 @@ Btout tout vss v = v(bcmp)*v(vdd, vss)*(0.5 + 0.5*tanh(v(trim, vss)/1u))
 Batest atest vss v = v(bmon)*0.8
 Rsense sense vss 1g
 
-* dvdd detector nodes, which the production bench presets
+* inner nodes that the benches preset
+Rinn inn vss 1g
 xshift vss standin_shift
 
 * supplies and bias
