@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it.
-They worked concrete cases through it by hand and reported only faults they
-could show. A second reading of the plan later added two cases (S1 and S2).
+The plan's review (R1 to R10) worked concrete cases through the plan before
+any design work, and a second reading of the plan added two more (S1 and S2).
 Each finding below has the test or run that covers it and its result on the
-present design. Results name the run that made them.
+present design. Figures marked CI are from the CI run of 2026-12-25 that the
+README's results name, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,16 +25,17 @@ present design. Results name the run that made them.
        devices. The sizing script sets the unit area for a carry-step sigma of
        0.06 step (0.89 um by 43.2 um units).
      - ``trim`` bench over 30 seeds, which prints the steps beside the 31 to
-       32 carry (``carry_step_mv``). Row ``trim_step_seeds``.
+       32 carry (``carry_step_mv``). Row ``trim_step_seeds``, CI: worst
+       0.307 mV.
    * - R2
      - A gm/Id window cannot hold step and range at every corner, and the
        tracking diode's current inflates the step.
      - breaks trim_step or trim_range
      - The script constrains the step at ss_hot and the range at ff_cold
        directly. Iu is Ipair/1024, with the diode's current taken out.
-     - ``trim`` bench at five corners. Schematic at tt (``signoff sim``, this
-       design): step 0.29 mV, range 9.0 mV. ss_hot: step 0.33 mV. The
-       script's prediction is printed in ``sizing/operating_points.csv``.
+     - ``trim`` bench at five corners. CI: largest step 0.328 mV at ss_hot, smallest
+       range 7.42 mV at ff_cold. The script's prediction is printed in
+       ``sizing/operating_points.csv``.
    * - R3
      - A square law fitted in strong inversion puts the pair's gm 18 to 26%
        high near gm/Id 14.
@@ -52,7 +53,8 @@ present design. Results name the run that made them.
        zero, the mirror doublet and the input pole, and holds it above 4.4 MHz
        at ss_hot.
      - ``openloop`` bench at five corners (rows ``ugf``, ``phase_margin``).
-       Extracted figures wait for the drawn core.
+       CI: UGF at least 6.98 MHz, phase margin at least 60.3 degrees, both at ff_hot. Extracted
+       figures wait for the drawn core.
    * - R5
      - With vdd up and dvdd absent the level-shifter latches settle by
        mismatch, so cmp may rail the output into the bridge.
@@ -62,14 +64,16 @@ present design. Results name the run that made them.
      - ``startup`` bench (dvdd absent 200 us, then up) at five corners, and
        the ``lvlshift`` block bench (rows ``shifter_hold``,
        ``shifter_follow``). The reverse order, dvdd first, is the
-       ``startup_reverse`` bench (row ``startup_dvdd_first``).
+       ``startup_reverse`` bench (row ``startup_dvdd_first``). CI: error
+       after start-up at most 0.169 mV with vdd first, 0.169 mV with dvdd first.
    * - R6
      - Near the flip the open-loop output moves at Iu/Cc, so a short wait per
        decision leaves up to 1.8 mV.
      - breaks residual_27c on the tester
      - Six decisions, each waiting 3 ms (``trim/procedure.py``).
      - ``production`` bench prints the chosen code beside the best code of a
-       64-code sweep. The wait is checked by the ``decision`` bench (S1).
+       64-code sweep. CI: the chosen code was the best for all 30 seeds, residual at most 136 uV, held at most
+       0.273 mV. The wait is checked by the ``decision`` bench (S1).
        ``make timed`` runs the whole search as one transient at the
        procedure's timing, seeds 1 to 3 at tt. On 2026-12-25 it chose the
        settled search's code for all three (32, 31, 31), each the sweep's best,
@@ -82,14 +86,14 @@ present design. Results name the run that made them.
      - The script takes thresholds at the real source voltage and holds the
        tail, pair and cascode margins. The tail is not cascoded.
      - ``headroom`` bench: Vds minus Vdsat of every analog device at 1.4 and
-       2.0 V, at five corners (row ``headroom``, at least 50 mV).
+       2.0 V, at five corners (row ``headroom``, at least 50 mV). CI: at least 91.6 mV, at ss_cold.
    * - R8
      - Leaving comparator mode, both loop switches conduct for tens of ns and
        the railed output drives the bridge.
      - disturbs the bridge
      - Break-before-make enables in ``testnet``, with no feedback loop.
      - ``testnet`` block bench at five corners (rows ``break_before_make`` and
-       ``bridge_kick``).
+       ``bridge_kick``). CI: gap at least 71.9 ns, kick at most 24.4 uA, both at ff_cold.
    * - R9
      - An extracted core renumbers and splits devices, so a model that reads
        draws by schematic path finds the wrong device.
@@ -111,7 +115,7 @@ present design. Results name the run that made them.
        residual from a misread decision.
      - ``decision`` bench: open-loop core and second stage, 23 uV (0.1 of the
        smallest step) from either rail, at five corners (row
-       ``decision_wait``, at most 3000 us).
+       ``decision_wait``, at most 3000 us). CI: at most 1940 us, at ss_hot.
    * - S2
      - The step limit holds at every corner, but mismatch was run at tt only,
        and a nominal 0.38 mV at ss_hot grows past 0.40 mV with the carry's
@@ -120,4 +124,4 @@ present design. Results name the run that made them.
      - The script holds the nominal step at ss_hot times (1 + 3 x 0.06) at
        0.40 mV, with the model's own 4% error added.
      - Row ``trim_step_seeds_ss_hot``: the ``trim`` bench over 30 seeds at
-       ss_hot.
+       ss_hot. CI: worst 0.363 mV.

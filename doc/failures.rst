@@ -178,5 +178,9 @@ The sign-off noted that the trim, supply and step benches reached their first
 operating point only through ngspice's transient fallback, at tt and at
 ss_cold, which left the trim bench's start 22 uV from the converged point.
 Newton from ground failed, and so did gmin and source stepping. A nodeset of
-out and inn at the input level lets Newton converge, except in the step bench
-at reltol 1e-5, which now runs at 1e-4 with the same overshoot.
+out and inn at the input level lets Newton converge at tt in all three, and
+the step bench, where reltol 1e-5 still failed, now runs at 1e-4 with the same
+overshoot. In the CI run of 2026-12-25 the trim bench still fell back at
+ss_cold and for 9 of its 30 seeds. Its windows drifted by at most 1.6 uV over
+their last fifth in those runs (``settle_uv``), against a 0.26 mV step, so the
+fallback start does not reach the offsets it reads.

@@ -23,6 +23,70 @@ on a square law fitted locally to the kit's devices (`sizing/fit.py`).
                     + nbias -> atest (monitor)
 ```
 
+## Results
+
+These figures come from the CI run of 2026-12-25, `.ci/run` on a fresh clone
+of commit d2b6840. They are schematic figures: the core is not drawn yet, so
+nothing is extracted. The run ended `SIGNOFF OPEN`, with every failure on the
+pending list. The rows that fail are those of the model, the trim register and
+its flow, which are not built yet and have no value. Mismatch rows give the
+worst of 30 seeds.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DC open-loop gain, input common mode 1.4 V and 2.0 V | at least 85 | 126.92 | dB | ss_cold | 126.92 | 130.44 | met on the schematic |
+| Unity-gain frequency of the loop gain with 10 pF (extracted core) | at least 4 | 6.9848 | MHz | ff_hot | 6.9848 | 14.169 | met on the schematic |
+| Phase margin of the loop gain with 10 pF (extracted core) | at least 55 | 60.282 | deg | ff_hot | 60.282 | 72.21 | met on the schematic |
+| Trim range from mid-scale, the smaller of the two directions | at least 6 | 7.4212 | mV | ff_cold | 7.4212 | 10.157 | met on the schematic |
+| Largest offset step between adjacent trim codes | at most 0.4 | 0.32843 | mV | ss_hot | 0.23993 | 0.32843 | met on the schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.30719 | mV | tt sample 2 | 0.26036 | 0.30719 | met on the schematic |
+| Residual offset after the production trim at 27 C, over 30 mismatch seeds | at most 400 | 136.39 | uV | tt sample 28 | 5.3588 | 136.39 | met on the schematic |
+| Residual offset from -40 to 125 C and 3.0 to 3.6 V with the 27 C code held, same seeds | at most 1.5 | 0.27289 | mV | tt sample 25 | 0.021728 | 0.27289 | met on the schematic |
+| Supply current at the worst trim code | at most 400 | 201.38 | uA | tt | 201.38 | 201.38 | met on the schematic |
+| Input noise density at 1 kHz (schematic, estimated from .noise) | at most 40 | 51.943 | nV/rtHz | ss_hot | 35.748 | 51.943 | missed on the schematic (stretch) |
+| Settled buffer error over the 1.4 to 2.0 V input range, typical corner | at most 0.4 | 0.14077 | mV | tt | 0.14077 | 0.14077 | met on the schematic |
+| Settled buffer error over the 1.4 to 2.0 V input range | at most 1.5 | 0.17012 | mV | ss_hot | 0.12563 | 0.17012 | met on the schematic |
+| Small-step overshoot in unity gain with 10 pF (13% is a two-pole loop at 55 degrees) | at most 13 | 7.498 | % | ff_hot | 3.2e-05 | 7.498 | met on the schematic |
+| Buffer error after both supplies ramp up, the analog supply first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met on the schematic |
+| Untrimmed offset of the model against the transistors, every seed | at most 100 |  | uV |  |  |  | not measured |
+| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.36273 | mV | ss_hot sample 2 | 0.31809 | 0.36273 | met on the schematic |
+| Buffer error after both supplies ramp up, dvdd first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met on the schematic |
+| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1940.4 | us | ss_hot | 1435.1 | 1940.4 | met on the schematic |
+| Smallest Vds minus Vdsat of the analog devices, input at 1.4 V and 2.0 V | at least 50 | 91.561 | mV | ss_cold | 91.561 | 107.93 | met on the schematic |
+| Gap between one loop switch opening and the other closing, entering and leaving comparator mode | at least 20 | 71.948 | ns | ff_cold | 71.948 | 226.3 | met on the schematic |
+| Peak current into the bridge's 1 kohm source during a mode change with the output at a rail | at most 50 | 24.433 | uA | ff_cold | 7.7102 | 24.433 | met on the schematic |
+| Level shifters at code 32 and buffer mode while dvdd is absent, and after it leaves again | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Every level shifter follows its input once dvdd is up | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Static current of the level shifters and the dvdd detector | at most 2 | 1.0612 | uA | ff_cold | 0.34927 | 1.0612 | met on the schematic |
+
+The noise row is a stretch goal and is missed at three of the five corners;
+it stands in `signoff/pending` with the rest.
+
+Each bench's wall time at tt in that run, read from the file times of its run
+folder, while the sign-off ran its other simulations alongside. The spec check
+as a whole took 620 s on eight cores.
+
+| Bench | Figures | Wall time at tt |
+|---|---|---|
+| openloop | dc_gain_db, ugf_mhz, pm_deg | 14 s |
+| trim | range_mv, step_mv | 34 s |
+| production | residual_uv, held_mv (one seed) | 90 s |
+| supply | idd_ua | 16 s |
+| noise | en_1khz_nv | 4 s |
+| follow | error_mv | 7 s |
+| step | overshoot_pct | 16 s |
+| startup | error_mv | 6 s |
+| startup_reverse | error_mv | 9 s |
+| decision | time_us | 3 s |
+| headroom | margin_mv | 6 s |
+| testnet | gap_min_ns, inp_peak_ua | 2 s |
+| lvlshift | hold_ok, follow_ok, idd_static_ua | 4 s |
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -51,14 +115,15 @@ decisions in comparator mode, each read on tout 3 ms after the code is loaded.
 Comparator mode adds half a step, so the search ends on the code nearest zero
 offset. The code is then held over temperature and supply.
 
-## Results
-
-RESULTS_TABLE
+`make timed` runs the whole search as one transient at the procedure's own
+timing for seeds 1 to 3 at tt, and prints each decision beside the settled
+one. It takes about 1.5 minutes a seed, so it is not part of `make check`.
 
 ## Using it
 
-The sign-off command `signoff` is a tool the project needs; it must be on the
-PATH. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+The project needs three tools on the machine: the sign-off command
+`signoff`, ngspice with the kit's compiled models, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means
 every failure is on the pending list, `signoff/pending`, which CI prints.
 
     make          # sizing and the typical-corner benches
@@ -72,7 +137,7 @@ regenerates the fitted table, which takes about a minute.
 | cells/ | one subcircuit per block; `majtrim.sp` only wires the leaves |
 | benches/ | ngspice decks, one per figure, and their post scripts |
 | sizing/ | the fit, the sizing script and their generated tables |
-| trim/ | the tester's procedure and the production bench |
+| trim/ | the tester's procedure, the production bench and the timed search |
 | measure/ | measurement code of the post scripts and the production bench |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review and design failures |
