@@ -220,17 +220,27 @@ def netlist_lines():
     return lines
 
 
-def sweep_offsets():
-    """Buffer-mode offsets at all 64 codes from the trim bench's deck."""
-    deck = (ROOT / "benches" / "trim.sp").read_text().splitlines()
-    body = [line for line in deck[1:] if not line.lower().startswith(".include cells/")]
-    text = "\n".join(["Majtrim production sweep", *netlist_lines(), *body, ""])
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "sweep"
-    ngspice.run(text, folder, name="sweep")
-    table = read_wrdata(folder / "trim_offsets.txt", ["code", "offset"])
+def trim_sweep_body():
+    """The trim bench after its title line, without its cell includes and its .end."""
+    lines = (ROOT / "benches" / "trim.sp").read_text().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end")
+
+
+def read_sweep(folder):
+    """The offsets at all 64 codes that the trim bench wrote in folder."""
+    table = read_wrdata(Path(folder) / "trim_offsets.txt", ["code", "offset"])
     if len(table["offset"]) != procedure.CODES:
         raise MeasureError(f"the sweep wrote {len(table['offset'])} offsets, not {procedure.CODES}")
-    return list(table["offset"])
+    return table["offset"]
+
+
+def sweep_offsets():
+    """Buffer-mode offsets at all 64 codes from the trim bench's deck."""
+    text = "\n".join(["Majtrim production sweep", *netlist_lines(), trim_sweep_body(), ".end", ""])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "sweep"
+    ngspice.run(text, folder, name="sweep")
+    return list(read_sweep(folder))
 
 
 BUFFER_BENCH = """\

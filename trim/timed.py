@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, read_wrdata, value_at  # noqa: E402
 from sim import ngspice  # noqa: E402
 from trim import procedure  # noqa: E402
-from trim.production import BENCH, FAILURE, TRIM_INPUT_V, Session, Tester  # noqa: E402
+from trim.production import (BENCH, FAILURE, TRIM_INPUT_V, Session, Tester,  # noqa: E402
+                             read_sweep, trim_sweep_body)
 
 DVDD_V = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 CELLS = ("bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect", "lvlshift", "majtrim")
@@ -235,17 +236,12 @@ def settled_search(corner, seed, folder):
 
 def sweep_offsets(corner, seed, folder):
     """Buffer-mode offsets at every code, from the trim bench's transient."""
-    bench = (ROOT / "benches" / "trim.sp").read_text().splitlines()
-    body = [line for line in bench[1:]
-            if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end"]
-    text = deck(f"Majtrim buffer offsets at every code, seed {seed}", corner, seed, "\n".join(body))
+    text = deck(f"Majtrim buffer offsets at every code, seed {seed}", corner, seed, trim_sweep_body())
     ngspice.run(text, folder, name="sweep")
     temps = re.findall(r"analysis at TEMP = (\S+)", (Path(folder) / "sweep.log").read_text())
     if not temps or any(abs(float(value) - procedure.TRIM_TEMP_C) > 1e-6 for value in temps):
         raise MeasureError(f"the sweep ran at {temps} C, not {procedure.TRIM_TEMP_C} C")
-    offsets = read_wrdata(Path(folder) / "trim_offsets.txt", ["offset"])["offset"]
-    if len(offsets) != procedure.CODES:
-        raise MeasureError(f"the sweep wrote {len(offsets)} offsets, not {procedure.CODES}")
+    offsets = read_sweep(folder)
     if np.max(np.abs(offsets)) > SWEEP_LIMIT_V:
         raise MeasureError(f"the sweep holds an offset of {np.max(np.abs(offsets)):g} V, so a code did not settle")
     return offsets
