@@ -64,9 +64,9 @@ Rmon drivemon mon 1k
 * avoids the detector's stalls that the transient fallback cannot mend.
 .nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
 
-* Tighter tolerances leave this circuit with no operating point at some
-* conditions; at these, converged offsets agree with reltol 1e-6 runs within
-* a microvolt.
+* Tighter tolerances left this circuit with no operating point at some
+* conditions. This deck only takes the comparator's decisions, which read the
+* side of tout from mid-supply.
 .option reltol=1e-4 vntol=1e-7
 """
 
