@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# the kit's PCells need a Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/majtrim.toml
+CORE_CONFIG := signoff/core.toml
 TT_BENCHES := openloop trim production supply noise follow step startup
 
-.PHONY: all deps fit sizes typical timed check test signoff clean
+.PHONY: all deps fit sizes layout layout-picture typical timed crossings seeds-corners check test signoff clean
 
 all: sizes typical
 
@@ -22,8 +25,14 @@ fit: deps
 sizes: deps
 	$(PYTHON) sizing/size.py --rundir build/size
 
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
 # A missed row is printed and the run goes on; a bench that gives no value stops it.
-typical: deps
+typical: deps layout
 	mkdir -p build/typical
 	for bench in $(TT_BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical/$$bench.txt 2>&1; \
@@ -36,12 +45,20 @@ timed: deps
 	mkdir -p build/timed
 	$(PYTHON) trim/timed.py --corner tt --seeds 1 2 3 --rundir build/timed --out build/timed/results.txt
 
+# Outside CI: the crossings of the ranges, and production on slow and fast lots.
+crossings: deps layout
+	SIGNOFF=$(SIGNOFF) crossings/run.sh
+
+seeds-corners: deps layout
+	SIGNOFF=$(SIGNOFF) crossings/seeds.sh
+
 check: test signoff
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

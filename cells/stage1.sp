@@ -19,10 +19,4 @@ XM3 fold_a mirror vdd vdd sg13_hv_pmos w=91.2u l=4u ng=10    ; load, offset shar
 XM4 fold_b mirror vdd vdd sg13_hv_pmos w=91.2u l=4u ng=10    ; load, offset share below gm1/2
 XMC3 mirror pcas fold_a vdd sg13_hv_pmos w=97.5u l=1u ng=10  ; load cascode, V5
 XMC4 o1 pcas fold_b vdd sg13_hv_pmos w=97.5u l=1u ng=10      ; load cascode, V5
-
-* wire loads
-XCP1 tail vss cparasitic c=40f
-XCP2 cgate vss cparasitic c=10f
-XCP3 mirror vss cparasitic c=30f
-XCP4 o1 vss cparasitic c=30f
 .ends stage1
