@@ -28,19 +28,8 @@ rcmp 0 cmp 1k
 rmon 0 mon 1k
 
 .control
-* devices that must stay saturated
-* The DAC's steering switches are left out. At code 32 in buffer mode xmb5,
-* xma0 to xma4 and xmbh pass their units in triode by design, and xma5, xmb0 to
-* xmb4 and xmah are off. The level shifters and test switches are not analog
-* stages and are not listed either.
-set nmos = ( xcore.x1.xm1 xcore.x1.xm2 xcore.x1.xmc1 xcore.x1.xmc2 xcore.x1.xmd xcore.x1.xmt )
-foreach unit 0 1 2 3 4 5 h
-  set nmos = ( $nmos xcore.x2.xmu$unit xcore.x2.xmc$unit )
-end
-set nmos = ( $nmos xcore.x2.xmr1 xcore.x2.xmr4 )
-set nmos = ( $nmos xstage2.xm7 xbias.xmb1 xbias.xmb2 xbias.xmb3 xbias.xmb4 xbias.xmb5 )
-set pmos = ( xcore.x1.xmtr xcore.x1.xm3 xcore.x1.xm4 xcore.x1.xmc3 xcore.x1.xmc4 )
-set pmos = ( $pmos xcore.x2.xmr2 xcore.x2.xmr3 xstage2.xm6 xbias.xmp2 xbias.xmp3 xbias.xmp4 )
+* benches/headroom.py fills in the devices, found by their nets
+set devices = ( )
 
 set margins = ( )
 set worst_devices = ( )
@@ -52,8 +41,8 @@ foreach level 1.4 2.0
   op
 
   * A failed operating point can leave a shifter latch half way, and then the
-  * switch states assumed above are wrong. Only good states are counted, so a
-  * vector that is missing fails too.
+  * DAC's switches are not in the states that leaving them out assumes. Only
+  * good states are counted, so a vector that is missing fails too.
   let good = 0
   if abs(v(inp) - $level) < 10m
     let good = good + 1
@@ -80,22 +69,9 @@ foreach level 1.4 2.0
   let total = 0
   let counted = 0
   set worst_device = none
-  foreach device $nmos
+  foreach device $devices
     unlet margin
-    let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_nmos[vdss]))
-    echo "  $device $&margin"
-    let total = total + 1
-    if margin < worst
-      let worst = margin
-      set worst_device = $device
-    end
-    if margin >= worst
-      let counted = counted + 1
-    end
-  end
-  foreach device $pmos
-    unlet margin
-    let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_pmos[vdss]))
+    let margin = 1e3*(abs(@{$device}[vds]) - abs(@{$device}[vdss]))
     echo "  $device $&margin"
     let total = total + 1
     if margin < worst

@@ -28,9 +28,10 @@ vprobe sense out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
 .control
-let low = 1.4
-let high = 2.0
-alter vsource dc = low
+* Each level has its own measure names, because a failed measure keeps the
+* value of an earlier one with the same name. The rows judge both levels, so
+* each figure is printed once for each.
+alter vsource dc = 1.4
 ac dec 20 10m 1g
 let va = v(out)
 let ia = -i(vprobe)
@@ -43,16 +44,17 @@ let h = (ac1.va*(ib-1) - vb*ac1.ia)/(vb*ac1.ia - (ac1.va+1)*(ib-1))
 let loop = h*(1-ib)/(1+ib*h)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac ugf when loop_db=0 fall=1
-meas ac phase find loop_deg at=ugf
-let gain_db = loop_db[0]
-let ugf_mhz = ugf/1e6
-let pm = 180 + phase
-echo "dc_gain_db = $&gain_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
+meas ac ugf_low when loop_db=0 fall=1
+meas ac phase_low find loop_deg at=ugf_low
+let gain_low_db = loop_db[0]
+let ugf_low_mhz = ugf_low/1e6
+let pm_low = 180 + phase_low
+echo "input 1.4 V"
+echo "dc_gain_db = $&gain_low_db"
+echo "ugf_mhz = $&ugf_low_mhz"
+echo "pm_deg = $&pm_low"
 
-alter vsource dc = high
+alter vsource dc = 2.0
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 20 10m 1g
@@ -67,13 +69,14 @@ let h = (ac3.va*(ib-1) - vb*ac3.ia)/(vb*ac3.ia - (ac3.va+1)*(ib-1))
 let loop = h*(1-ib)/(1+ib*h)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac ugf when loop_db=0 fall=1
-meas ac phase find loop_deg at=ugf
-let gain_db = loop_db[0]
-let ugf_mhz = ugf/1e6
-let pm = 180 + phase
-echo "dc_gain_db = $&gain_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
+meas ac ugf_high when loop_db=0 fall=1
+meas ac phase_high find loop_deg at=ugf_high
+let gain_high_db = loop_db[0]
+let ugf_high_mhz = ugf_high/1e6
+let pm_high = 180 + phase_high
+echo "input 2.0 V"
+echo "dc_gain_db = $&gain_high_db"
+echo "ugf_mhz = $&ugf_high_mhz"
+echo "pm_deg = $&pm_high"
 .endc
 .end

@@ -24,7 +24,7 @@ rmon 0 mon 1k
 
 * The supply ramp stops trapezoidal integration with 'timestep too small' at
 * some corners while the DAC's units float before the shifters settle.
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
 save v(out) v(inp)

@@ -5,7 +5,7 @@ xshift code5 code4 code3 code2 code1 code0 cmp mon c5 c4 c3 c2 c1 c0 c5b c4b c3b
 xbias ibias nbias ncas pcas ptrack vdd vss bias
 xcore inp inn o1 nbias ncas pcas ptrack c5 c4 c3 c2 c1 c0 c5b c4b c3b c2b c1b c0b cmpv cmpvb vdd vss core
 xstage2 o1 out nbias vdd vss stage2
-xtest sense inp inn out tout nbias atest cmpv cmpvb monv monvb vdd vss testnet
+xtest sense inp inn out tout nbias ptrack atest cmpv cmpvb monv monvb vdd vss testnet
 XCP1 inn vss cparasitic c=30f
 XCP2 inp vss cparasitic c=30f
 .ends majtrim

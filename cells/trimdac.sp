@@ -10,37 +10,35 @@ XMR4 gate gate vss vss sg13_hv_nmos w=14.24u l=43.2u ng=16  ; DAC diode, 16 unit
 
 * bit k: 2^k units, cascode, steering pair; a set bit goes to fold_b
 XMU5 unit5 gate vss vss sg13_hv_nmos w=28.48u l=43.2u ng=32        ; bit 5, carry-step sigma 0.06 step
-XMC5 steer5 ncas unit5 vss sg13_hv_nmos w=2u l=2u ng=1
-XMA5 fold_a c5b steer5 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMB5 fold_b c5 steer5 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMC5 steer5 ncas unit5 vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMA5 fold_a c5b steer5 vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMB5 fold_b c5 steer5 vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 XMU4 unit4 gate vss vss sg13_hv_nmos w=14.24u l=43.2u ng=16        ; bit 4, carry-step sigma 0.06 step
-XMC4 steer4 ncas unit4 vss sg13_hv_nmos w=2u l=2u ng=1
-XMA4 fold_a c4b steer4 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMB4 fold_b c4 steer4 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMC4 steer4 ncas unit4 vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMA4 fold_a c4b steer4 vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMB4 fold_b c4 steer4 vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 XMU3 unit3 gate vss vss sg13_hv_nmos w=7.12u l=43.2u ng=8          ; bit 3, carry-step sigma 0.06 step
-XMC3 steer3 ncas unit3 vss sg13_hv_nmos w=2u l=2u ng=1
-XMA3 fold_a c3b steer3 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMB3 fold_b c3 steer3 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMC3 steer3 ncas unit3 vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMA3 fold_a c3b steer3 vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMB3 fold_b c3 steer3 vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 XMU2 unit2 gate vss vss sg13_hv_nmos w=3.56u l=43.2u ng=4          ; bit 2, carry-step sigma 0.06 step
-XMC2 steer2 ncas unit2 vss sg13_hv_nmos w=2u l=2u ng=1
-XMA2 fold_a c2b steer2 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMB2 fold_b c2 steer2 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMC2 steer2 ncas unit2 vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMA2 fold_a c2b steer2 vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMB2 fold_b c2 steer2 vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 XMU1 unit1 gate vss vss sg13_hv_nmos w=1.78u l=43.2u ng=2          ; bit 1, carry-step sigma 0.06 step
-XMC1 steer1 ncas unit1 vss sg13_hv_nmos w=2u l=2u ng=1
-XMA1 fold_a c1b steer1 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMB1 fold_b c1 steer1 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMC1 steer1 ncas unit1 vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMA1 fold_a c1b steer1 vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMB1 fold_b c1 steer1 vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 XMU0 unit0 gate vss vss sg13_hv_nmos w=0.89u l=43.2u ng=1          ; bit 0, carry-step sigma 0.06 step
-XMC0 steer0 ncas unit0 vss sg13_hv_nmos w=2u l=2u ng=1
-XMA0 fold_a c0b steer0 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMB0 fold_b c0 steer0 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMC0 steer0 ncas unit0 vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMA0 fold_a c0b steer0 vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMB0 fold_b c0 steer0 vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 
 * Half a step into fold_a in comparator mode, dumped to vdd otherwise, so the
 * comparator flips halfway between two codes. It pulls against the set bits,
 * which makes the search end on the nearer code.
 XMUH unith gate vss vss sg13_hv_nmos w=0.89u l=43.2u ng=1          ; half-step unit
-XMCH steerh ncas unith vss sg13_hv_nmos w=2u l=2u ng=1
-XMAH fold_a cmp steerh vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMBH vdd cmp_b steerh vss sg13_hv_nmos w=1u l=0.5u ng=1
-
-XCP1 gate vss cparasitic c=30f
+XMCH steerh ncas unith vss sg13_hv_nmos w=2u l=2u ng=1             ; DAC cascode, holds the units' Vds
+XMAH fold_a cmp steerh vss sg13_hv_nmos w=1u l=0.5u ng=1           ; steering switch
+XMBH vdd cmp_b steerh vss sg13_hv_nmos w=1u l=0.5u ng=1            ; steering switch
 .ends trimdac

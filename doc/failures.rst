@@ -184,3 +184,63 @@ overshoot. In the CI run of 2026-12-25 the trim bench still fell back at
 ss_cold and for 9 of its 30 seeds. Its windows drifted by at most 1.6 uV over
 their last fifth in those runs (``settle_uv``), against a 0.26 mV step, so the
 fallback start does not reach the offsets it reads.
+
+First DRC run of the drawn core
+-------------------------------
+
+The first GDS of the core matched its schematic but failed four DRC rules.
+The well around the top and bottom ntap rows enclosed them by 0.5 um, and
+under thick oxide NW.e1 asks for 0.62 um. The PCells' own ThickGateOx ended
+0.03 um past the bottom ptap's active (TGO.a wants 0.27 um). The Metal2 pads
+at the tie vias and the Metal3 columns of ports with a single connection
+were one via landing (0.29 um square), below the 0.144 um² minimum area of
+M2.d and M3.d. The well now encloses the ties by 0.72 um, one ThickGateOx
+rectangle covers the whole core and reaches 0.77 um past its outermost
+shapes, and short pads and
+columns are stretched to the minimum area. Stretching them first put Metal2
+off the 5 nm grid, so the script now snaps every box it draws.
+
+Bridge kick hidden by the block bench
+-------------------------------------
+
+The testnet bench loads inn and inp with 0.5 pF each, and its kick of 15 to 24
+uA met the 50 uA row. On the whole amplifier, leaving comparator mode with the
+output at a rail, the fb switch closed in about 10 ns onto the railed output,
+inn jumped by up to 1.9 V, and the pair's gate capacitance carried the step
+into inp. The bridge's source took 63 to 104 uA at the five corners, the most
+at ff_cold. The closing edges of fb now come from a quarter-unit bias current
+(0.25 uA from nbias or ptrack) into 250 fF, about 1 V/us, and the opening
+edges keep their drivers. The p switch starts to conduct while the ramp is
+slow, and the loop pulls the output in through the weak switch before inn can
+move quickly. The kick bench runs the whole amplifier and now feeds the
+bridge_kick row. It reads 8.2 to 21.4 uA at the five corners, and most of that
+comes from the short switch opening.
+
+Short fb drivers and the operating point
+----------------------------------------
+
+The first ramp used 0.5 uA into 490 fF, with the opening drivers shortened to
+0.45 um and 0.4 um to keep the opening edges near 5 ns. The amplifier's
+operating point then failed Newton, gmin and source stepping, and the supply
+bench's transient fallback stopped with 'timestep too small' in the dvdd
+detector. The old network with only its drivers shortened failed the same way,
+while the old 3 um drivers with the ramp's current sources and capacitors
+converged under gmin stepping. The drivers are back at 3 um and the ramp runs
+at 0.25 uA into 250 fF. The opening edges, now about 70 ns at tt, cut the
+entry gap at ff_cold to 35 ns, so the break-before-make capacitor went from
+290 fF to 600 fF, and the gap is now 107 ns there.
+
+Monitor loading the bias
+------------------------
+
+In monitor mode the atest switch tied nbias to the tester's 1 Mohm, which drew
+about 0.8 uA through the bias cell's 10 kohm filter. At tt nbias fell 10.1 mV,
+the supply current fell 7.4%, and atest read 1.35% below the unloaded nbias.
+The pin now reads a replica of the bias diode in the test network, fed by ten
+ptrack units (10 uA) in every mode, so the pin's current no longer comes out
+of nbias and the supply current stays the same. A replica of ten diode units
+read 0.77% low at tt, because the pin takes 8% of its current. With 9.5 units
+it reads within 0.46% at the five corners. It is set for the tester's 1 Mohm,
+and an open pin reads 1.4% high. The replica's 10 uA needs about 2 us to charge
+the pin's 20 pF, which the testnet bench first missed. Read 1.9 us after the
+switch closed, atest was still 26 mV low.

@@ -2,7 +2,7 @@
 
 from measure.readers import MeasureError, read_figures, read_wrdata, run_folder, transient_fallbacks
 from measure.transient import overshoot_pct, settled_error_mv, value_at
-from measure.trim import CODES, RESET_CODE, adjacent_steps, trim_figures
+from measure.trim import CODES, RESET_CODE, adjacent_steps, smallest_step, trim_figures
 from measure.worst import worst_magnitude
 
 __all__ = [
@@ -15,6 +15,7 @@ __all__ = [
     "read_wrdata",
     "run_folder",
     "settled_error_mv",
+    "smallest_step",
     "transient_fallbacks",
     "trim_figures",
     "value_at",

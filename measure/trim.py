@@ -25,6 +25,19 @@ def adjacent_steps(offsets_v):
     return np.diff(_offsets(offsets_v))
 
 
+def smallest_step(offsets_v):
+    """Smallest step in the direction the DAC runs from code 0 to 63, signed, in volts.
+
+    A negative value is a step against the DAC's direction, where the
+    successive approximation can pick a wrong code.
+    """
+    offsets = _offsets(offsets_v)
+    span = offsets[-1] - offsets[0]
+    if span == 0:
+        raise MeasureError("the offset at code 63 equals the one at code 0, so the DAC has no direction")
+    return float(np.min(np.sign(span) * np.diff(offsets)))
+
+
 def trim_figures(offsets_v):
     offsets = _offsets(offsets_v)
     steps = np.diff(offsets)
@@ -42,4 +55,5 @@ def trim_figures(offsets_v):
         "carry_below_mv": 1e3 * steps[RESET_CODE - 2],
         "carry_step_mv": 1e3 * steps[RESET_CODE - 1],
         "carry_above_mv": 1e3 * steps[RESET_CODE],
+        "min_step_mv": 1e3 * smallest_step(offsets),
     }

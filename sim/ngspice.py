@@ -20,6 +20,7 @@ CORNERS = {
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"\berror\b|simulation interrupted|aborted|no convergence|timestep too small", re.IGNORECASE)
 
 
 class SimError(RuntimeError):
@@ -86,9 +87,7 @@ def run(deck, folder, name="run", timeout=600):
         raise SimError(f"ngspice ran past {timeout} s on {path}") from error
     text = proc.stdout + proc.stderr
     log.write_text(text)
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|simulation interrupted|aborted|no convergence|timestep too small",
-                        line, re.IGNORECASE)]
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if proc.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {proc.returncode}"
         raise SimError(f"ngspice failed on {path}: {detail}")

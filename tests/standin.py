@@ -8,3 +8,14 @@ def with_params(path, **params):
         text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
         assert count == 1, name
     return text
+
+
+TOP_INCLUDE = ".include cells/majtrim.sp\n"
+
+
+def whole_deck(deck_path, cells, header):
+    """A whole-amplifier bench with a stand-in in place of the top it includes."""
+    title, body = deck_path.read_text().split("\n", 1)
+    assert TOP_INCLUDE in body
+    body = body.replace(TOP_INCLUDE, "")
+    return "\n".join([title, header + ".param dvdd=1.2", cells, body])

@@ -12,7 +12,7 @@ def data_lines(path):
     return [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
 
 
-def run(arguments, folder):
+def run(arguments):
     result = subprocess.run([sys.executable, *arguments], cwd=ROOT, capture_output=True, text=True,
                             timeout=900)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -20,7 +20,7 @@ def run(arguments, folder):
 
 def test_fit_table_is_current(tmp_path):
     out = tmp_path / "fit_table.csv"
-    run(["sizing/fit.py", "--out", str(out), "--rundir", str(tmp_path / "runs")], tmp_path)
+    run(["sizing/fit.py", "--out", str(out), "--rundir", str(tmp_path / "runs")])
     assert data_lines(out) == data_lines(ROOT / "sizing" / "fit_table.csv")
 
 
@@ -28,7 +28,7 @@ def test_sizes_table_is_current(tmp_path):
     sizes = tmp_path / "sizes.csv"
     points = tmp_path / "operating_points.csv"
     run(["sizing/size.py", "--out", str(sizes), "--report", str(points),
-         "--rundir", str(tmp_path / "runs")], tmp_path)
+         "--rundir", str(tmp_path / "runs")])
     assert data_lines(sizes) == data_lines(ROOT / "sizing" / "sizes.csv")
     assert data_lines(points) == data_lines(ROOT / "sizing" / "operating_points.csv")
 

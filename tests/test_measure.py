@@ -14,6 +14,7 @@ from measure import (  # noqa: E402
     read_figures,
     read_wrdata,
     settled_error_mv,
+    smallest_step,
     transient_fallbacks,
     trim_figures,
     value_at,
@@ -83,6 +84,39 @@ def test_reversed_carry_counts_by_magnitude():
     figures = trim_figures(offsets)
     assert figures["carry_step_mv"] == pytest.approx(-0.44, abs=1e-9)
     assert figures["step_mv"] == pytest.approx(0.44, abs=1e-9)
+
+
+# monotonic trim
+
+@pytest.mark.parametrize("step", [0.26e-3, -0.2e-3])
+def test_smallest_step_of_an_even_dac_in_either_direction(step):
+    assert smallest_step(ideal_dac(0.1e-3, step=step)) == pytest.approx(abs(step), abs=1e-12)
+    assert trim_figures(ideal_dac(0.1e-3, step=step))["min_step_mv"] == pytest.approx(1e3 * abs(step), abs=1e-9)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_a_step_against_the_dac_is_negative(direction):
+    # code 40 to 41 goes back by 0.05 mV, the rest runs on at 0.26 mV
+    offsets = direction * ideal_dac(0.0)
+    offsets[41:] -= direction * 0.31e-3
+    assert smallest_step(offsets) == pytest.approx(-0.05e-3, abs=1e-12)
+    assert trim_figures(offsets)["step_mv"] == pytest.approx(0.26, abs=1e-9)
+
+
+def test_the_smallest_of_two_short_steps_counts_in_either_order():
+    first, second = ideal_dac(0.0), ideal_dac(0.0)
+    first[10:] -= 0.2e-3
+    first[50:] -= 0.1e-3
+    second[10:] -= 0.1e-3
+    second[50:] -= 0.2e-3
+    assert smallest_step(first) == pytest.approx(0.06e-3, abs=1e-12)
+    assert smallest_step(second) == pytest.approx(0.06e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("offsets", [ideal_dac(0.0)[:63], [], np.full(64, np.nan), np.full(64, 1e-3)])
+def test_smallest_step_rejects_bad_offsets(offsets):
+    with pytest.raises(MeasureError):
+        smallest_step(offsets)
 
 
 @pytest.mark.parametrize("offsets", [ideal_dac(0.0)[:63], [], np.full(64, np.nan)])

@@ -181,3 +181,7 @@ def test_deck_runs_at_the_trim_temperature_with_the_corner_dvdd():
     assert ".param dvdd=1.08" in text
     body = [line for line in text.splitlines() if line and not line.startswith((".", "*", "title"))]
     assert body[0] == "xdut a b majtrim"
+
+
+def test_pair_draw_found_by_nets():
+    assert timed.pair_draw() == "@n.xdut.xcore.x1.xm1.nsg13_hv_nmos[delvto]"

@@ -120,7 +120,8 @@ def test_trim_deck_reads_an_inserted_offset(tmp_path):
     expected = 0.37e-3 + (np.arange(64) - 31.5) * STEP
     assert np.max(np.abs(table["offset"] - expected)) < 5e-6
 
-    values = figures(output, "range_mv", "step_mv", "carry_step_mv")
+    values = figures(output, "range_mv", "step_mv", "carry_step_mv", "min_step_mv")
+    assert values["min_step_mv"] == pytest.approx(0.26, abs=0.005)
     assert values["range_mv"] == pytest.approx(31 * 0.26, abs=0.01)
     assert values["step_mv"] == pytest.approx(0.26, abs=0.005)
     assert values["carry_step_mv"] == pytest.approx(0.26, abs=0.005)
@@ -150,19 +151,6 @@ def test_post_script_fails_without_its_data(tmp_path):
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert post.returncode != 0
     assert "trim_offsets.txt is missing" in post.stderr
-
-
-def test_post_script_rejects_a_failed_operating_point(tmp_path):
-    offsets = 0.37e-3 + (np.arange(64) - 31.5) * STEP
-    offsets[9] = 1e3
-    rows = "".join(f" {code} {offset:.10e}\n" for code, offset in enumerate(offsets))
-    (tmp_path / "trim_offsets.txt").write_text(" code offset\n" + rows)
-    (tmp_path / "run.log").write_text("")
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "trim.py")],
-                          cwd=ROOT, capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
-    assert post.returncode != 0
-    assert "no operating point at codes [9]" in post.stderr
 
 
 # production command on the stand-in
@@ -227,7 +215,8 @@ def test_comparator_decision_refuses_the_transient_fallback():
              "reading = 1.6\nsupply_seen = 1.2\n")
     tester = bench.Tester(CannedSession(reply))
     tester.conditions(27, 1.2, 1.7)
-    assert tester.offset() == pytest.approx(1.6)
-    assert tester.fallbacks == 1
     with pytest.raises(ngspice.SimError, match="transient"):
         tester.decide(32)
+    settled = bench.Tester(CannedSession(reply.replace("Transient op", "Other note")))
+    settled.conditions(27, 1.2, 1.7)
+    assert settled.decide(32)

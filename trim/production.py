@@ -3,8 +3,6 @@
 
 import os
 import re
-import select
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,8 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, read_figures, read_wrdata, worst_magnitude  # noqa: E402
+from measure import RESET_CODE, MeasureError, read_figures, read_wrdata, worst_magnitude  # noqa: E402
 from sim import ngspice  # noqa: E402
+from sim.session import Session  # noqa: E402
 from trim import procedure  # noqa: E402
 
 TRIM_INPUT_V = 1.7
@@ -21,45 +20,39 @@ RESIDUAL_INPUTS_V = (1.4, 1.7, 2.0)
 HELD_TEMPS_C = (-40, 0, 27, 85, 125)
 HELD_SUPPLIES_V = (3.0, 3.6)
 
-REPLY_TIMEOUT_S = 600
-MAX_READS = 100000
-FAILURE = re.compile(r"\berror\b|simulation interrupted|aborted|no convergence|timestep too small",
-                     re.IGNORECASE)
 TOP = re.compile(r"^\s*\.subckt\s+majtrim\s", re.IGNORECASE | re.MULTILINE)
 
-BENCH = """\
+
+def bench_lines(supply, source, drivers, cmp):
+    """The amplifier with the bridge, load, tester pins and register drivers."""
+    return f"""\
 xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
 
 * supplies and bias
-Vvdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+Vvdd vdd 0 {supply}
+Vdvdd dvdd 0 {{dvdd}}
 Ibias vdd ibias 10u
 
 * bridge source, load and tester inputs
-Vsource source 0 1.7
+Vsource source 0 {source}
 Rsource source inp 1k
 Cload out 0 10p
 Rtout tout 0 10meg
 Ratest atest 0 10meg
 
-* register drivers, reset state
-Vcode5 drive5 0 {dvdd}
-Rcode5 drive5 code5 1k
-Vcode4 drive4 0 0
-Rcode4 drive4 code4 1k
-Vcode3 drive3 0 0
-Rcode3 drive3 code3 1k
-Vcode2 drive2 0 0
-Rcode2 drive2 code2 1k
-Vcode1 drive1 0 0
-Rcode1 drive1 code1 1k
-Vcode0 drive0 0 0
-Rcode0 drive0 code0 1k
-Vcmp drivecmp 0 0
+* register drivers
+{drivers}
+Vcmp drivecmp 0 {cmp}
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
+"""
 
+
+RESET_DRIVERS = "\n".join(f"Vcode{bit} drive{bit} 0 {'{dvdd}' if RESET_CODE >> bit & 1 else 0}\n"
+                           f"Rcode{bit} drive{bit} code{bit} 1k" for bit in reversed(range(procedure.BITS)))
+
+BENCH = bench_lines("{vdd}", TRIM_INPUT_V, RESET_DRIVERS, 0) + """
 * With dvdd up the detector's node sits near ground; starting Newton there
 * avoids the detector's stalls that the transient fallback cannot mend.
 .nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
@@ -71,84 +64,8 @@ Rmon drivemon mon 1k
 """
 
 
-class Session:
-    """One ngspice process in pipe mode, driven a command at a time."""
-
-    def __init__(self, deck, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(ngspice.spiceinit())
-        (self.folder / "production.sp").write_text(deck)
-        self.log = open(self.folder / "production.log", "w")
-        self.count = 0
-        try:
-            self.process = subprocess.Popen(
-                ["ngspice", "-p", "production.sp"],
-                cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                env={**os.environ, "HOME": str(self.folder)},
-            )
-        except FileNotFoundError:
-            self.log.close()
-            raise ngspice.SimError("ngspice is not on the PATH") from None
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write(b"quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=30)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
-
-    def command(self, text):
-        """Run one or more commands and return what ngspice printed."""
-        self.count += 1
-        marker = f"production_done_{self.count}"
-        try:
-            self.process.stdin.write(f"{text}\necho {marker}\n".encode())
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise ngspice.SimError(f"ngspice stopped before '{text.splitlines()[0]}'") from None
-
-        # Read the raw pipe, because a buffered reader can hold lines that select cannot see.
-        received = b""
-        stream = self.process.stdout.fileno()
-        for _ in range(MAX_READS):
-            if marker.encode() + b"\n" in received:
-                break
-            ready, _, _ = select.select([stream], [], [], REPLY_TIMEOUT_S)
-            if not ready:
-                raise ngspice.SimError(f"ngspice gave no answer in {REPLY_TIMEOUT_S} s to '{text}'")
-            chunk = os.read(stream, 65536)
-            if not chunk:
-                self.log.write(received.decode(errors="replace"))
-                raise ngspice.SimError(f"ngspice exited during '{text}': {received.decode(errors='replace')[-400:]}")
-            received += chunk
-        else:
-            raise ngspice.SimError(f"ngspice output for '{text}' never ended")
-
-        reply = received.decode(errors="replace").split(marker + "\n")[0]
-        self.log.write(reply)
-        self.log.flush()
-        bad = [line for line in reply.splitlines() if FAILURE.search(line)]
-        if bad:
-            raise ngspice.SimError(f"ngspice failed on '{text.splitlines()[0]}': {bad[0].strip()}")
-        return reply
-
-    def value(self, commands, name):
-        return read_figures(self.command(commands), [name])[name][-1]
-
-
 class Tester:
-    """Register writes and readings of one part on the bench."""
+    """Register writes and comparator decisions of one part on the bench."""
 
     def __init__(self, session):
         self.session = session
@@ -156,7 +73,6 @@ class Tester:
         self.level = session.value("let level = @vdvdd[dc]\nprint level", "level")
         self.supply = session.value("let supply = @vvdd[dc]\nprint supply", "supply")
         self.present = None
-        self.fallbacks = 0
 
     def write(self, code, cmp):
         lines = [f"alter vcode{bit} dc = {self.level if code >> bit & 1 else 0}" for bit in range(procedure.BITS)]
@@ -167,7 +83,7 @@ class Tester:
         self.session.command(f"option temp = {temp_c}\nalter vvdd dc = {supply_v}\nalter vsource dc = {input_v}")
         self.present = (temp_c, supply_v)
 
-    def measure(self, expression, decision=False):
+    def measure(self, expression):
         """One operating point, checked against the conditions that were asked for."""
         reply = self.session.command(f"op\nlet reading = {expression}\nprint reading\n"
                                      "let supply_seen = v(vdd)\nprint supply_seen")
@@ -180,44 +96,48 @@ class Tester:
             raise ngspice.SimError(f"vdd is {values['supply_seen'][-1]} V, not {supply_v} V")
 
         # A failed operating point quietly turns into a short transient from
-        # power-up. The buffer settles well within it, but the comparator can
-        # need the whole 3 ms wait near its flip, so a decision made that way
-        # is refused.
+        # power-up, which stops long before the comparator settles near its
+        # flip, so such a point is refused.
         if "Transient op started" in reply:
-            if decision:
-                raise ngspice.SimError("the comparator operating point only converged as a transient, "
-                                       "which stops long before the comparator settles near its flip")
-            self.fallbacks += 1
+            raise ngspice.SimError("the comparator operating point only converged as a transient")
         return values["reading"][-1]
 
     def decide(self, code):
         self.write(code, cmp=True)
-        level = self.measure("v(tout) - 0.5*v(vdd)", decision=True)
+        level = self.measure("v(tout) - 0.5*v(vdd)")
         print(f"decision at code {code}: tout {level:+.4f} V from mid-supply")
         return level > 0
 
-    def offset(self):
-        return self.measure("v(out) - v(inp)")
 
-
-def netlist_lines():
+def netlist_files():
+    """The cells' netlist from signoff, and the top where the netlist lacks it."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
-        raise MeasureError(f"{', '.join(missing)} not set; production runs under signoff's command bench")
-    header = Path(os.environ["SIGNOFF_HEADER"])
+        raise MeasureError(f"{', '.join(missing)} not set; this runs under signoff's command bench")
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-    lines = [f".include {header}", f".include {netlist}"]
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing")
 
-    # The top only wires the leaves, so it is not a listed cell.
-    if not TOP.search(netlist.read_text()):
+    # The top only wires the leaves, so it is not a listed cell. One copy serves
+    # every deck of the run, so an edit of the cell during a run cannot split it.
+    if TOP.search(netlist.read_text()):
+        return [netlist]
+    copy = Path(os.environ["SIGNOFF_DIR"]) / "majtrim.sp"
+    if not copy.is_file():
         top = ROOT / "cells" / "majtrim.sp"
         if not top.is_file():
             raise MeasureError(f"{top} is missing and the netlist has no majtrim")
-        lines.append(f".include {top}")
-    return lines
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(top.read_text())
+    return [netlist, copy]
+
+
+def netlist_lines():
+    files = netlist_files()
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise MeasureError(f"{header} is missing")
+    return [f".include {header}"] + [f".include {path}" for path in files]
 
 
 def trim_sweep_body():
@@ -243,34 +163,15 @@ def sweep_offsets():
     return list(read_sweep(folder))
 
 
-BUFFER_BENCH = """\
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
-
-* supply and input step through the conditions, one window each
-Vvdd vdd 0 pwl({supply})
-Vdvdd dvdd 0 {{dvdd}}
-Ibias vdd ibias 10u
-
-Vsource source 0 pwl({input})
-Rsource source inp 1k
-Cload out 0 10p
-Rtout tout 0 10meg
-Ratest atest 0 10meg
-
-* the register holds the code, and leaves comparator mode after 5 us
-{drivers}
-Vcmp drivecmp 0 pwl(0 {{dvdd}} 5u {{dvdd}} 5.001u 0)
-Rcmp drivecmp cmp 1k
-Vmon drivemon 0 0
-Rmon drivemon mon 1k
-
-* The switches change state on a slewing output here, and with reltol 1e-4
-* the step control ran into 'timestep too small' for a third of the seeds; the
-* decision bench's tolerances carried all 56 such runs of 19 seeds through.
+# The switches change state on a slewing output here, and with reltol 1e-4 the
+# step control ran into 'timestep too small' for a third of the seeds; the
+# decision bench's tolerances carried all 56 such runs of 19 seeds through.
+BUFFER_CONTROL = """
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
 option temp = {temp}
+{alters}
 save v(out) v(inp)
 tran 50n {stop}u 0 200n
 let offset = v(out) - v(inp)
@@ -282,13 +183,14 @@ WINDOW_US = 60
 START_US = 5
 
 
-def buffer_offsets(code, temp_c, conditions):
+def buffer_offsets(code, temp_c, conditions, alters=(), label="buffer"):
     """Buffer offsets at each (supply, input) condition with the code held.
 
     Operating points in buffer mode failed for some seeds at some conditions,
     while comparator-mode ones did not. So each run starts from a comparator
-    operating point, leaves comparator mode as the tester does, and steps the
-    supply and input through the conditions in one transient.
+    operating point, leaves comparator mode after 5 us as the tester does, and
+    steps the supply and input through the conditions in one transient.
+    alters are ngspice commands run before the transient.
     """
     supply, level = [], []
     for index, (supply_v, input_v) in enumerate(conditions):
@@ -301,10 +203,12 @@ def buffer_offsets(code, temp_c, conditions):
     reads = "\n".join(f"meas tran offset_{index} find offset at={START_US + (index + 1) * WINDOW_US - 2}u"
                       for index in range(len(conditions)))
     drivers = "\n".join(f"Ecode{bit} drive{bit} 0 dvdd 0 {code >> bit & 1}\nRcode{bit} drive{bit} code{bit} 1k"
-                         for bit in reversed(range(procedure.BITS)))
-    bench = BUFFER_BENCH.format(supply=" ".join(supply), input=" ".join(level), drivers=drivers,
-                                temp=temp_c, stop=START_US + len(conditions) * WINDOW_US, reads=reads)
-    name = f"buffer_{temp_c}"
+                        for bit in reversed(range(procedure.BITS)))
+    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers,
+                        f"pwl(0 {{dvdd}} {START_US}u {{dvdd}} {START_US + 0.001}u 0)")
+    bench += BUFFER_CONTROL.format(temp=temp_c, alters="\n".join(alters), reads=reads,
+                                   stop=START_US + len(conditions) * WINDOW_US)
+    name = f"{label}_{temp_c}"
     deck = "\n".join([f"Majtrim buffer offsets at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     figures = ngspice.as_dict(ngspice.run(deck, folder, name=name))
@@ -318,6 +222,17 @@ def buffer_offsets(code, temp_c, conditions):
             raise MeasureError(f"buffer run at {temp_c} C printed offset_{index} as {found}")
         values.append(found[0])
     return values
+
+
+def held_offsets(code, alters=(), label="buffer"):
+    """Offsets with the code held over temperature and supply, input at the trim level."""
+    held = []
+    conditions = [(supply_v, TRIM_INPUT_V) for supply_v in HELD_SUPPLIES_V]
+    for temp_c in HELD_TEMPS_C:
+        for supply_v, offset in zip(HELD_SUPPLIES_V, buffer_offsets(code, temp_c, conditions, alters, label)):
+            held.append(offset)
+            print(f"held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
+    return held
 
 
 def trim_part(tester):
@@ -336,12 +251,7 @@ def trim_part(tester):
     clock["residual"] = time.monotonic() - start
 
     start = time.monotonic()
-    held = []
-    for temp_c in HELD_TEMPS_C:
-        conditions = [(supply_v, TRIM_INPUT_V) for supply_v in HELD_SUPPLIES_V]
-        for supply_v, offset in zip(HELD_SUPPLIES_V, buffer_offsets(code, temp_c, conditions)):
-            held.append(offset)
-            print(f"held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
+    held = held_offsets(code)
     clock["held"] = time.monotonic() - start
 
     # buffer-mode sweep, for comparison only: the trim bench's transient through
@@ -364,7 +274,6 @@ def main():
         with Session(deck, os.environ["SIGNOFF_DIR"]) as session:
             tester = Tester(session)
             code, best, residual, held, clock = trim_part(tester)
-            fallbacks = tester.fallbacks
     except (ngspice.SimError, MeasureError, ValueError) as error:
         sys.exit(f"production: {error}")
 
@@ -374,7 +283,6 @@ def main():
     print(f"code_best = {best}")
     print(f"residual_uv = {1e6 * residual:.5g}")
     print(f"held_mv = {1e3 * held:.5g}")
-    print(f"transient_ops = {fallbacks}")
     print(f"wall_s = {wall:.3g}")
 
 

@@ -13,17 +13,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, read_wrdata, value_at  # noqa: E402
-from sim import ngspice  # noqa: E402
+from sim import netlist, ngspice  # noqa: E402
+from sim.ngspice import FAILURE  # noqa: E402
+from sim.session import Session  # noqa: E402
 from trim import procedure  # noqa: E402
-from trim.production import (BENCH, FAILURE, TRIM_INPUT_V, Session, Tester,  # noqa: E402
-                             read_sweep, trim_sweep_body)
+from trim.edge import shifted_side  # noqa: E402
+from trim.production import BENCH, TRIM_INPUT_V, Tester, read_sweep, trim_sweep_body  # noqa: E402
 
 DVDD_V = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 CELLS = ("bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect", "lvlshift", "majtrim")
 DRIVERS = ("code5", "code4", "code3", "code2", "code1", "code0", "cmp", "mon")
 DRIVER_LINE = re.compile(r"^V(code[0-5]|cmp|mon) (drive\w+) 0 (\S+)$", re.MULTILINE)
 TEMP_LINE = re.compile(r"^\.temp \S+$", re.MULTILINE)
-PAIR_DRAW = "@n.xdut.xcore.x1.xm1.nsg13_hv_nmos[delvto]"
 
 SETTLE_S = 20e-6
 GAP_S = 5e-6
@@ -95,6 +96,12 @@ def timed_bench(level, bench=BENCH):
     if missing:
         raise MeasureError(f"the bench has no driver for {', '.join(missing)}")
     return text + ".option method=gear\n", initial
+
+
+def pair_draw():
+    """The vector of the threshold draw of one pair device on inn, found by its nets."""
+    side, _ = shifted_side(netlist.devices([ROOT / "cells" / f"{cell}.sp" for cell in CELLS], BENCH))
+    return side[0].parameter("delvto")
 
 
 def deck(title, corner, seed, bench):
@@ -179,7 +186,7 @@ def timed_search(corner, seed, folder):
     with Session(text, folder) as session:
         session.command("echo ready")
         supply = session.value("let supply = @vvdd[dc]\nprint supply", "supply")
-        draw = session.value(f"let draw = {PAIR_DRAW}\nprint draw", "draw")
+        draw = session.value(f"let draw = {pair_draw()}\nprint draw", "draw")
         session.command("save v(tout)\nset wr_singlescale\nset wr_vecnames")
 
         def decide(trial):
@@ -221,12 +228,12 @@ def settled_search(corner, seed, folder):
     decisions = []
     with Session(text, folder) as session:
         tester = Tester(session)
-        draw = session.value(f"let draw = {PAIR_DRAW}\nprint draw", "draw")
+        draw = session.value(f"let draw = {pair_draw()}\nprint draw", "draw")
         tester.conditions(procedure.TRIM_TEMP_C, tester.supply, TRIM_INPUT_V)
 
         def decide(code):
             tester.write(code, cmp=True)
-            reading = tester.measure("v(tout) - 0.5*v(vdd)", decision=True)
+            reading = tester.measure("v(tout) - 0.5*v(vdd)")
             decisions.append({"code": code, "reading": reading})
             return reading > 0
 

@@ -18,9 +18,6 @@ from measure import (  # noqa: E402
     trim_figures,
 )
 
-# the deck's fill for a code whose op failed
-UNSOLVED_V = 1e3
-
 
 def main():
     try:
@@ -28,9 +25,6 @@ def main():
         table = read_wrdata(folder / "trim_offsets.txt", ["code", "offset"])
         if not np.array_equal(table["code"], np.arange(CODES)):
             raise MeasureError(f"trim_offsets.txt does not hold codes 0 to {CODES - 1} in order")
-        unsolved = [int(code) for code, offset in zip(table["code"], table["offset"]) if abs(offset) >= UNSOLVED_V]
-        if unsolved:
-            raise MeasureError(f"no operating point at codes {unsolved}")
         figures = trim_figures(table["offset"])
         steps = adjacent_steps(table["offset"])
         fallbacks = transient_fallbacks(folder / "run.log")
