@@ -25,7 +25,9 @@ fit: deps
 sizes: deps
 	$(PYTHON) sizing/size.py --rundir build/size
 
-layout:
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py sizing/sizes.csv
 	$(PYTHON_EXE) layout/core.py
 
 layout-picture: layout

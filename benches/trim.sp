@@ -1,4 +1,4 @@
-Majtrim trim: buffer offset at every code
+* Majtrim trim: buffer offset at every code
 
 xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
 .include cells/majtrim.sp

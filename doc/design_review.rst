@@ -125,3 +125,73 @@ README's results name, on the schematic.
        0.40 mV, with the model's own 4% error added.
      - Row ``trim_step_seeds_ss_hot``: the ``trim`` bench over 30 seeds at
        ss_hot. CI: worst 0.363 mV.
+
+Review of the first circuit
+---------------------------
+
+Once every transistor row was met on the schematic, the landed circuit was read
+again as at a design review: its netlists, the benches' decks and some
+waveforms. C1 to C3 came from simulations of the whole amplifier, C4 and C5
+from reading the benches. Figures marked CI are from the same CI run as
+above, with the core drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - C1
+     - Leaving comparator mode with the output at a rail, fb closed in about
+       10 ns onto the railed output, inn jumped by up to 1.9 V and the pair's
+       gate capacitance carried the step into inp. On the whole amplifier the
+       bridge's 1 kohm source took 63 to 104 uA at the five corners. The
+       testnet bench, with 0.5 pF on inn and inp, read only 15 to 24 uA.
+     - breaks bridge_kick, hidden by the bench
+     - fb closes on a 0.25 uA bias current into 250 fF (about 1 V/us) and
+       still opens on its own drivers. The break-before-make capacitor went
+       from 290 fF to 600 fF to keep the entry gap.
+     - ``kick`` bench on the whole amplifier, codes 63 and 0, inputs 1.4 and
+       2.0 V, every mode change (row ``bridge_kick``, at most 50 uA, five
+       corners). CI: XX_KICK. Gap (row ``break_before_make``) CI: XX_GAP.
+   * - C2
+     - The correction is code times Iu/gm1, which grows with temperature,
+       while a threshold offset stays flat. A part near the end of the trim
+       range drifts by about a fifth of its correction from 27 to 125 C.
+       The 30 seeds never reach such a part.
+     - could break residual_held at the edge of the range
+     - None needed. The unit current stays a binary fraction of the tail
+       current.
+     - ``held_edge`` bench: every inn finger of the pair, found by its nets,
+       shifted by +6 mV and by -6 mV, trimmed at 27 C by the tester's search
+       and held over -40 to 125 C and 3.0 to 3.6 V (row
+       ``held_range_edge``, at most 1.5 mV, five corners). CI: XX_EDGE.
+   * - C3
+     - In monitor mode the tester's 1 Mohm drew 0.8 uA from nbias through the
+       bias cell's 10 kohm filter. The supply current fell 6.3 to 8.2%, and
+       atest read 1.16 to 1.71% off the unloaded nbias.
+     - the bias monitor reads and changes what it monitors
+     - atest reads a replica of the bias diode (9.5 units fed by ten ptrack
+       units, 10 uA in every mode), so nothing is drawn from nbias.
+     - ``monitor`` bench with 1 Mohm and 20 pF on atest (rows
+       ``monitor_supply`` and ``monitor_reading``, at most 1%, five corners).
+       CI: XX_MONITOR.
+   * - C4
+     - The trim rows take the magnitude of each step, so a DAC with one
+       negative step passes them, and the search then picks a wrong code.
+     - a non-monotonic DAC goes unseen
+     - The trim bench prints the smallest signed step in the DAC's direction
+       (``min_step_mv``).
+     - Rows ``trim_monotonic`` (five corners) and ``trim_monotonic_seeds``
+       (30 seeds), at least 1 uV. CI: XX_MONO.
+   * - C5
+     - The openloop bench measured at 2.0 V under the names of 1.4 V, and a
+       failed measure keeps its old value, so a failure at 2.0 V printed the
+       1.4 V figures again.
+     - a failure at 2.0 V is hidden
+     - Each input level has its own measure names.
+     - ``openloop`` deck, five corners (rows ``dc_gain``, ``ugf``,
+       ``phase_margin``).
