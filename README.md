@@ -119,25 +119,65 @@ offset. The code is then held over temperature and supply.
 timing for seeds 1 to 3 at tt, and prints each decision beside the settled
 one. It takes about 1.5 minutes a seed, so it is not part of `make check`.
 
+## Layout
+
+The core (stage1 and trimdac) is drawn by `layout/core.py`, a short
+klayout.db script that places the kit's PCells in one common-centroid array
+from the sizes in `sizing/sizes.csv`, so a resize redraws it. The input pair
+and the load with its cascodes are interdigitated with dummies, the tail units
+share one array with the DAC's reference unit, and each DAC bit's units are
+spread symmetrically about the array's centre with dummies at its edges. The
+script draws its own straight wires and labels every port on metal in the top
+cell `core`. It writes `build/layout/core.gds`, which is never committed.
+
+![core layout](doc/core_layout.png)
+
+`signoff/core.toml` judges the drawn core alone: DRC, LVS, extraction and the
+row `core_trim_step` on the extracted core at the five corners. In
+`signoff/majtrim.toml` the core has its layout too, so every bench of the
+whole amplifier simulates the extracted core, while the other blocks stay
+schematics with their estimated wire loads. `layout/rules.py` measures two of
+the kit's rules on the GDS as well: every N+ area outside a well within 20 um
+of a contacted substrate tie (LU.b), and the space beside a wide line on
+Metal1 to Metal5 and TopMetal2. It prints each worst distance and the count of
+violations, which core.toml's `rules` bench gives as rows.
+
 ## Using it
 
-The project needs three tools on the machine: the sign-off command
-`signoff`, ngspice with the kit's compiled models, and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means
-every failure is on the pending list, `signoff/pending`, which CI prints.
+The project needs these tools on the machine: the sign-off command `signoff`,
+ngspice with the kit's compiled models, the IHP SG13G2 kit under `$PDK_ROOT`,
+and a Python with the klayout module (`$PYTHON_EXE`, by default
+`/opt/eda/bin/python3`) for the layout scripts. Only a last line of
+`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means every failure
+is on the pending list, `signoff/pending`, which CI prints.
 
     make          # sizing and the typical-corner benches
-    make check    # tests, then signoff run signoff/majtrim.toml whole
+    make check    # tests, then signoff run on signoff/core.toml and signoff/majtrim.toml, whole
 
-Both install the Python packages in `requirements.txt` first. `make fit`
-regenerates the fitted table, which takes about a minute.
+Both install the Python packages in `requirements.txt` first and draw the core
+before any simulation. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make fit` | regenerates the fitted table (about a minute) |
+| `make layout` | draws `build/layout/core.gds` |
+| `make layout-picture` | redraws `doc/core_layout.png` from it |
+| `make timed` | the whole trim search as one transient at the procedure's timing, seeds 1 to 3 at tt |
+| `make crossings` | each block's shortest bench at the crossings of the ranges that the five corners do not hold (`doc/crossings.rst`) |
+| `make seeds-corners` | the production bench over its 30 seeds at ss_hot and ff_cold (`doc/crossings.rst`) |
+
+The last three take many minutes and are not part of `make check`.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit per block; `majtrim.sp` only wires the leaves |
 | benches/ | ngspice decks, one per figure, and their post scripts |
 | sizing/ | the fit, the sizing script and their generated tables |
-| trim/ | the tester's procedure, the production bench and the timed search |
+| layout/ | the core's drawing script, its picture and the rule measurements |
+| trim/ | the tester's procedure, the production bench, the trim-edge bench and the timed search |
 | measure/ | measurement code of the post scripts and the production bench |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review and design failures |
+| sim/ | ngspice runs, the pipe session and the netlist reader |
+| crossings/ | the crossing and lot runs, and their passives configuration |
+| signoff/ | the locked limits, both configurations and the pending list |
+| tests/ | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | design review, design failures, crossings and the layout picture |
