@@ -54,7 +54,19 @@ crossings: deps layout
 seeds-corners: deps layout
 	SIGNOFF=$(SIGNOFF) crossings/seeds.sh
 
-check: test signoff
+# The tests and both sign-off runs share the cores, so they run side by side,
+# each into its own log, printed once all three have ended.
+check: deps layout
+	mkdir -p build/check
+	$(PYTHON) -m pytest -q tests > build/check/test.txt 2>&1 & tests=$$!; \
+	$(SIGNOFF) run $(CORE_CONFIG) > build/check/core.txt 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) > build/check/majtrim.txt 2>&1 & whole=$$!; \
+	status=0; \
+	wait $$tests || status=1; \
+	wait $$core || status=1; \
+	wait $$whole || status=1; \
+	for log in test core majtrim; do echo "--- $$log"; cat build/check/$$log.txt; done; \
+	exit $$status
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -45,6 +45,16 @@ let half = 0
 op
 let const.offset = v(driven) - v(source)
 let const.half = v(middle)
+let op_offset_uv = const.offset*1e6
+echo "op_offset_uv = $&op_offset_uv"
+
+* At ss_cold that operating point converged only by ngspice's transient
+* fallback, 13 uV off the balance, which left one edge with a smaller
+* overdrive than the other. A short transient with the servo closed settles it.
+tran 1u 100u 0 5u
+let servo = v(driven) - v(source)
+let const.offset = servo[length(servo) - 1]
+setplot const
 alter eservo gain = 0
 alter vbalance dc = offset
 

@@ -240,8 +240,8 @@ the CI run that the README names.
      - 0.321 (sample 17)
      - ``make seeds-corners``, 2026-12-25, commit 43d2435
    * - ff (ff_cold corner)
-     - XX_FF_RESIDUAL
-     - XX_FF_HELD
+     - 133.29 (sample 27)
+     - 0.275 (sample 17)
      - ``make seeds-corners``, 2026-12-25, commit 43d2435
 
 Each run prints the chosen code beside the code of smallest offset in a sweep
@@ -252,5 +252,9 @@ not agree there. At ss_hot they differed by one code for 6 of the 30 seeds
 1.7 V and 27 C with its chosen code. That is less than half of the smallest
 step between adjacent codes on this lot (0.244 mV at ss_cold_bcs above, row
 trim_monotonic), and the step grows with temperature, so the chosen code was
-the nearer one at 27 C. A production run took 183 to 242 s at ss_hot with
-eight simulations sharing the machine.
+the nearer one at 27 C. At ff_cold the two differed for 3 seeds (samples 6,
+13 and 27). Samples 6 and 13 read 78 uV with their chosen codes, again under
+half a step. Sample 27 read 131 uV, close to half a step at 27 C, where the comparator's decision and the buffer's offset part by their
+finite-gain and common-mode terms, so either code would have met the 400 uV
+row. A production run took 183 to 242 s at ss_hot and 200 to 235 s at
+ff_cold, with eight simulations sharing the machine.

@@ -244,3 +244,15 @@ it reads within 0.46% at the five corners. It is set for the tester's 1 Mohm,
 and an open pin reads 1.4% high. The replica's 10 uA needs about 2 us to charge
 the pin's 20 pF, which the testnet bench first missed. Read 1.9 us after the
 switch closed, atest was still 26 mV low.
+
+Decision time at ss_cold with the extracted core
+------------------------------------------------
+
+The first whole run with the drawn core read a decision time of 3150 us at
+ss_cold, over the 3 ms wait, while the rising edge took only 967 us. The
+servo's operating point had converged only by ngspice's transient fallback,
+and it put the balance 13 uV off (114.3 against 127.7 uV), so one edge saw
+about 35 uV of overdrive and the other about 10 uV. A nodeset at the balance
+point did not help. The bench now settles the servo in a 100 us transient
+after the operating point and takes the offset from its end, and the two
+edges read 1454 and 1471 us at ss_cold.
