@@ -8,7 +8,7 @@ CONFIG := signoff/majtrim.toml
 CORE_CONFIG := signoff/core.toml
 TT_BENCHES := openloop trim production supply noise follow step startup
 
-.PHONY: all deps fit sizes layout layout-picture typical timed crossings seeds-corners check test signoff clean
+.PHONY: all deps fit sizes layout layout-picture typical timed crossings seeds-corners model-mc plots check test signoff clean
 
 all: sizes typical
 
@@ -53,6 +53,14 @@ crossings: deps layout
 
 seeds-corners: deps layout
 	SIGNOFF=$(SIGNOFF) crossings/seeds.sh
+
+# Outside CI: 10,000 parts through the offset model at tt, for the datasheet's histograms.
+model-mc: deps
+	$(PYTHON) model/mc.py --parts 10000 --seed 1 --rundir build/model/mc --out build/model/mc.csv
+
+# Outside CI: the datasheet's curves in doc/, each from its own runs in build/plots (about 35 minutes).
+plots: deps layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) doc/plots.py
 
 # The tests and both sign-off runs share the cores, so they run side by side,
 # each into its own log, printed once all three have ended.

@@ -49,6 +49,7 @@ meas ac phase_low find loop_deg at=ugf_low
 let gain_low_db = loop_db[0]
 let ugf_low_mhz = ugf_low/1e6
 let pm_low = 180 + phase_low
+wrdata loop_low.txt loop_db loop_deg
 echo "input 1.4 V"
 echo "dc_gain_db = $&gain_low_db"
 echo "ugf_mhz = $&ugf_low_mhz"

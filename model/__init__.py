@@ -1,0 +1,1 @@
+"""Offset, trim residue and input noise of Majtrim, modelled from its devices."""

@@ -1,0 +1,41 @@
+// Serial trim register of Majtrim, in the dvdd domain. The tester shifts an
+// 8-bit word into sdi on rising sclk edges, first bit first: cmp, mon, then
+// code[5] down to code[0]. While sle is high the shift register holds, and
+// each rising sclk edge copies it to the held outputs, so a load takes one
+// sclk edge with sle high. If sle rises before all 8 bits are in, that edge
+// loads the partial word as it stands (older bits ahead of the new ones), and
+// if sclk keeps running with sle high the same word is loaded again.
+// rst_n clears both registers to the reset word (code 32, cmp 0, mon 0) at once.
+`timescale 1ns / 1ps
+
+module trimreg (
+    input  logic       rst_n,
+    input  logic       sclk,
+    input  logic       sdi,
+    input  logic       sle,
+    output logic [5:0] code,
+    output logic       cmp,
+    output logic       mon
+);
+
+    localparam logic [7:0] RESET_WORD = 8'b0010_0000;
+
+    logic [7:0] shift;
+    logic [7:0] held;
+
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n) begin
+            shift <= RESET_WORD;
+            held  <= RESET_WORD;
+        end else if (sle) begin
+            held <= shift;
+        end else begin
+            shift <= {shift[6:0], sdi};
+        end
+    end
+
+    assign cmp  = held[7];
+    assign mon  = held[6];
+    assign code = held[5:0];
+
+endmodule
