@@ -58,7 +58,7 @@ seeds-corners: deps layout
 model-mc: deps
 	$(PYTHON) model/mc.py --parts 10000 --seed 1 --rundir build/model/mc --out build/model/mc.csv
 
-# Outside CI: the datasheet's curves in doc/, each from its own runs in build/plots (about 35 minutes).
+# Outside CI: the datasheet's curves in doc/, each from its own runs in build/plots (about 45 minutes).
 plots: deps layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) doc/plots.py
 

@@ -26,5 +26,13 @@ noise v(out) vsource lin 1 1k 1k
 setplot noise1
 let en_nv = inoise_spectrum*1e9
 echo "en_1khz_nv = $&en_nv"
+
+* spectrum for the datasheet's curve
+noise v(out) vsource dec 10 10 10meg
+setplot previous
+let density_nv = inoise_spectrum*1e9
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt density_nv
 .endc
 .end

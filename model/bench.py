@@ -191,7 +191,7 @@ def schematic_files():
 
 def standalone_lines(corner, folder, cells=None, temp_c=None, supply_v=None):
     """Include lines and netlist files for a run outside signoff: the schematic, or given cells."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(corner_header(corner, temp_c, supply_v))
