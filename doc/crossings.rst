@@ -232,8 +232,8 @@ the CI run that the README names.
      - Worst held offset (mV, limit 1.5)
      - Run
    * - tt
-     - XX_TT_RESIDUAL
-     - XX_TT_HELD
+     - 131.45 (sample 11)
+     - 0.298 (sample 17)
      - CI run of the README
    * - ss (ss_hot corner)
      - 135.28 (sample 11)

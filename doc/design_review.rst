@@ -5,7 +5,8 @@ The plan's review (R1 to R10) worked concrete cases through the plan before
 any design work, and a second reading of the plan added two more (S1 and S2).
 Each finding below has the test or run that covers it and its result on the
 present design. Figures marked CI are from the CI run of 2026-12-25 that the
-README's results name, on the schematic.
+README's results name, with the core drawn and extracted and the other blocks
+as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +27,7 @@ README's results name, on the schematic.
        0.06 step (0.89 um by 43.2 um units).
      - ``trim`` bench over 30 seeds, which prints the steps beside the 31 to
        32 carry (``carry_step_mv``). Row ``trim_step_seeds``, CI: worst
-       0.307 mV.
+       0.315 mV.
    * - R2
      - A gm/Id window cannot hold step and range at every corner, and the
        tracking diode's current inflates the step.
@@ -53,8 +54,9 @@ README's results name, on the schematic.
        zero, the mirror doublet and the input pole, and holds it above 4.4 MHz
        at ss_hot.
      - ``openloop`` bench at five corners (rows ``ugf``, ``phase_margin``).
-       CI: UGF at least 6.98 MHz, phase margin at least 60.3 degrees, both at ff_hot. Extracted
-       figures wait for the drawn core.
+       CI, extracted core: UGF at least 6.95 MHz, phase margin at least 58.3
+       degrees, both at ff_hot. The schematic gave 6.98 MHz and 60.3 degrees
+       there in the CI run of d2b6840.
    * - R5
      - With vdd up and dvdd absent the level-shifter latches settle by
        mismatch, so cmp may rail the output into the bridge.
@@ -72,8 +74,8 @@ README's results name, on the schematic.
      - breaks residual_27c on the tester
      - Six decisions, each waiting 3 ms (``trim/procedure.py``).
      - ``production`` bench prints the chosen code beside the best code of a
-       64-code sweep. CI: the chosen code was the best for all 30 seeds, residual at most 136 uV, held at most
-       0.273 mV. The wait is checked by the ``decision`` bench (S1).
+       64-code sweep. CI: the chosen code was the best for all 30 seeds, residual at
+       most 131 uV, held at most 0.298 mV. The wait is checked by the ``decision`` bench (S1).
        ``make timed`` runs the whole search as one transient at the
        procedure's timing, seeds 1 to 3 at tt. On 2026-12-25 it chose the
        settled search's code for all three (32, 31, 31), each the sweep's best,
@@ -86,26 +88,33 @@ README's results name, on the schematic.
      - The script takes thresholds at the real source voltage and holds the
        tail, pair and cascode margins. The tail is not cascoded.
      - ``headroom`` bench: Vds minus Vdsat of every analog device at 1.4 and
-       2.0 V, at five corners (row ``headroom``, at least 50 mV). CI: at least 91.6 mV, at ss_cold.
+       2.0 V, at five corners (row ``headroom``, at least 50 mV). CI: at least 92.7 mV, at ss_cold.
    * - R8
      - Leaving comparator mode, both loop switches conduct for tens of ns and
        the railed output drives the bridge.
      - disturbs the bridge
      - Break-before-make enables in ``testnet``, with no feedback loop.
-     - ``testnet`` block bench at five corners (rows ``break_before_make`` and
-       ``bridge_kick``). CI: gap at least 71.9 ns, kick at most 24.4 uA, both at ff_cold.
+     - ``testnet`` block bench at five corners (row ``break_before_make``),
+       and since C1 the ``kick`` bench on the whole amplifier (row
+       ``bridge_kick``). CI: gap at least 106.8 ns, kick at most 18.8 uA, both
+       at ff_cold.
    * - R9
      - An extracted core renumbers and splits devices, so a model that reads
        draws by schematic path finds the wrong device.
      - breaks model_agreement once drawn
      - The model finds roles by terminal nets.
-     - Not built yet: the model and the drawn core are in ``signoff/pending``.
+     - ``model`` bench on the extracted core, whose devices are split into
+       fingers and renumbered: every kit device must get a role, or the run
+       fails. Row ``model_agreement``, 30 seeds, CI: worst 18.5 uV (tt sample
+       13), with the model's step within 1.1% of the transistors' on every seed.
    * - R10
      - CI time of linear searches and long transients.
      - can fail CI
      - Successive approximation in production, one transient through all
        codes for trim and supply, and each bench's wall time recorded.
-     - The README lists each bench's wall time at tt.
+     - The README lists each bench's wall time at tt. CI: 57 minutes on eight
+       cores, over the 30-minute aim, with the decision bench at ff_hot alone
+       running 23 minutes. Listed in ``signoff/pending``.
    * - S1
      - With the threshold halfway between codes, a decision can come with an
        overdrive near zero, and from the opposite rail the output needs more
@@ -115,7 +124,7 @@ README's results name, on the schematic.
        residual from a misread decision.
      - ``decision`` bench: open-loop core and second stage, 23 uV (0.1 of the
        smallest step) from either rail, at five corners (row
-       ``decision_wait``, at most 3000 us). CI: at most 1940 us, at ss_hot.
+       ``decision_wait``, at most 3000 us). CI: at most 1939 us, at ss_hot.
    * - S2
      - The step limit holds at every corner, but mismatch was run at tt only,
        and a nominal 0.38 mV at ss_hot grows past 0.40 mV with the carry's
@@ -124,7 +133,7 @@ README's results name, on the schematic.
      - The script holds the nominal step at ss_hot times (1 + 3 x 0.06) at
        0.40 mV, with the model's own 4% error added.
      - Row ``trim_step_seeds_ss_hot``: the ``trim`` bench over 30 seeds at
-       ss_hot. CI: worst 0.363 mV.
+       ss_hot. CI: worst 0.371 mV.
 
 Review of the first circuit
 ---------------------------
@@ -156,7 +165,8 @@ above, with the core drawn and extracted.
        from 290 fF to 600 fF to keep the entry gap.
      - ``kick`` bench on the whole amplifier, codes 63 and 0, inputs 1.4 and
        2.0 V, every mode change (row ``bridge_kick``, at most 50 uA, five
-       corners). CI: XX_KICK. Gap (row ``break_before_make``) CI: XX_GAP.
+       corners). CI: at most 18.8 uA, at ff_cold. Gap (row ``break_before_make``) CI:
+       at least 106.8 ns, at ff_cold.
    * - C2
      - The correction is code times Iu/gm1, which grows with temperature,
        while a threshold offset stays flat. A part near the end of the trim
@@ -168,7 +178,7 @@ above, with the core drawn and extracted.
      - ``held_edge`` bench: every inn finger of the pair, found by its nets,
        shifted by +6 mV and by -6 mV, trimmed at 27 C by the tester's search
        and held over -40 to 125 C and 3.0 to 3.6 V (row
-       ``held_range_edge``, at most 1.5 mV, five corners). CI: XX_EDGE.
+       ``held_range_edge``, at most 1.5 mV, five corners). CI: at most 1.388 mV, at ss_cold.
    * - C3
      - In monitor mode the tester's 1 Mohm drew 0.8 uA from nbias through the
        bias cell's 10 kohm filter. The supply current fell 6.3 to 8.2%, and
@@ -178,7 +188,8 @@ above, with the core drawn and extracted.
        units, 10 uA in every mode), so nothing is drawn from nbias.
      - ``monitor`` bench with 1 Mohm and 20 pF on atest (rows
        ``monitor_supply`` and ``monitor_reading``, at most 1%, five corners).
-       CI: XX_MONITOR.
+       CI: supply change at most 0.0001%, reading at most 0.46%
+       at ff_hot.
    * - C4
      - The trim rows take the magnitude of each step, so a DAC with one
        negative step passes them, and the search then picks a wrong code.
@@ -186,7 +197,8 @@ above, with the core drawn and extracted.
      - The trim bench prints the smallest signed step in the DAC's direction
        (``min_step_mv``).
      - Rows ``trim_monotonic`` (five corners) and ``trim_monotonic_seeds``
-       (30 seeds), at least 1 uV. CI: XX_MONO.
+       (30 seeds), at least 1 uV. CI: at least 0.237 mV at ff_cold, and
+       0.234 mV over the seeds (tt sample 10).
    * - C5
      - The openloop bench measured at 2.0 V under the names of 1.4 V, and a
        failed measure keeps its old value, so a failure at 2.0 V printed the

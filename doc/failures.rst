@@ -256,3 +256,25 @@ about 35 uV of overdrive and the other about 10 uV. A nodeset at the balance
 point did not help. The bench now settles the servo in a 100 us transient
 after the operating point and takes the offset from its end, and the two
 edges read 1454 and 1471 us at ss_cold.
+
+Register in the loop through d_cosim
+------------------------------------
+
+The first loop bench shifted every bit twice. Its adc_bridge had a low and a
+high threshold, so each sclk edge passed through x, and Verilog counts both
+0 to x and x to 1 as rising edges. The bridge now has one threshold at dvdd/2.
+A reset held low from time zero also never reached the RTL, because the
+bridge starts its inputs at 0 and sees no falling edge, so the bench's reset
+falls at 20 ns. With the compiled register missing, ngspice hung instead of
+failing, so the deck compiles it first and quits with an error if that fails.
+
+Code 32 in comparator mode
+--------------------------
+
+At code 32 with cmp set, the comparator sees the buffer offset halfway
+between codes 31 and 32, which is only 3.7 to 5.2 uV for nominal devices at the
+five corners. tout then drifts at about 0.2 V/ms and does not reach a rail
+within the 3 ms wait, so the loop bench cannot judge code 32 by a rail. It
+judges code 32 by the side of the buffer-mode output that tout ends on, and
+loads codes 33 and 31, a whole step either side, which must reach their
+rails.

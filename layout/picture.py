@@ -14,26 +14,30 @@ WIDTH = 1200
 HIDDEN = {(63, 0), (51, 0), (44, 0), (40, 0), (30, 25), (8, 25), (10, 25), (8, 2), (5, 2), (31, 2)}
 
 
-def main():
-    gds = ROOT / "build/layout/core.gds"
-    if not gds.exists():
-        sys.exit(f"{gds.relative_to(ROOT)} is missing: run make layout first")
+def render(gds, layer_properties, out, width, hidden=(), margin_um=2):
+    """Draw every layer of gds but the hidden ones into a PNG of the given width."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.load_layer_props(str(layer_properties))
     view.max_hier()
     for layer in view.each_layer():
-        if (layer.source_layer, layer.source_datatype) in HIDDEN:
+        if (layer.source_layer, layer.source_datatype) in hidden:
             layer.visible = False
-    view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    view.zoom_box(box.enlarged(2, 2))
-    height = round(WIDTH * box.height() / box.width())
+    view.zoom_box(box.enlarged(margin_um, margin_um))
+    height = round(width * box.height() / box.width())
+    view.save_image(str(out), width, height)
+
+
+def main():
+    gds = ROOT / "build/layout/core.gds"
+    if not gds.exists():
+        sys.exit(f"{gds.relative_to(ROOT)} is missing: run make layout first")
     out = ROOT / "doc/core_layout.png"
-    view.save_image(str(out), WIDTH, height)
+    render(gds, LAYER_PROPERTIES, out, WIDTH, HIDDEN)
     print(f"wrote {out.relative_to(ROOT)}, {out.stat().st_size // 1024} kB")
 
 

@@ -1,0 +1,486 @@
+Majtrim precision buffer
+========================
+
+Majtrim is a unity-gain buffer for the bridge-sensor channel of an industrial
+transmitter on IHP SG13G2. It drives 10 pF from an input anywhere between 1.4
+and 2.0 V, runs from a 3.0 to 3.6 V analog supply, and keeps its offset within
+1.5 mV from -40 to 125 C after one trim at 27 C in production test. The trim
+is a 6-bit current DAC in the first stage's load, loaded through a serial
+register in the 1.2 V logic domain. A test mode turns the amplifier into a
+comparator on its own test pin, so the tester trims the buffer alone and not
+the whole channel.
+
+The amplifier is a two-stage Miller design in sg13_hv devices: an NMOS pair
+with cascodes and a cascoded PMOS mirror load, then a PMOS common-source stage
+compensated by a MIM capacitor and an rppd nulling resistor. Every size comes
+from the sizing script on a square law fitted locally to the PDK's devices.
+The first stage and the DAC (the core) are drawn as one common-centroid
+array, and every figure of the core below comes from its extracted netlist.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - analog supply, 3.0 to 3.6 V
+   * - dvdd
+     - supply
+     - 1.2 V logic supply of the trim register, 1.08 to 1.32 V
+   * - ibias
+     - in
+     - 10 uA bias current from vdd
+   * - inp
+     - in
+     - input, 1.4 to 2.0 V, from a source of up to 1 kohm
+   * - out
+     - out
+     - output, 10 pF load
+   * - sense
+     - in
+     - feedback sense, wired to out at the load
+   * - tout
+     - out
+     - comparator output in comparator mode, for the tester
+   * - atest
+     - out
+     - bias monitor in monitor mode, for the tester's 1 Mohm
+   * - code[5:0], cmp, mon
+     - in
+     - register outputs at dvdd levels, level-shifted inside
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cmp
+     - mon
+     - Mode
+     - What changes
+   * - 0
+     - 0
+     - buffer
+     - the normal mode: out follows inp
+   * - 1
+     - 0
+     - comparator
+     - the loop opens, inn is shorted to inp, and tout follows the open-loop
+       output, so tout is high when the offset at the present code is
+       positive
+   * - 0
+     - 1
+     - bias monitor
+     - atest reads a replica of the bias diode, drawing nothing from nbias
+
+Leaving comparator mode, the short switch opens before the feedback switch
+closes, and the feedback switch closes slowly (about 1 V/us on its gates), so
+a railed output never pulls the bridge's source. While dvdd is absent, the
+level shifters hold code 32 and buffer mode, which is also the register's
+reset word, so the analog supply may come up first.
+
+Trim
+----
+
+A bit of weight 2^k sinks 2^k unit currents from one side of the load. The
+unit current is 1/1024 of the pair's current, so one step of the code moves
+the offset by about 0.27 mV at 27 C, and the step follows Id/gm of the pair
+over process and temperature. Counting from the reset code 32, the trim covers
+at least 6 mV each way at every corner.
+
+The tester trims at 27 C, with the buffer at its final input level:
+
+1. Set cmp and load code 32.
+2. For each bit from code5 down to code0: set the bit, wait 3 ms, and read
+   tout. If tout is above vdd/2, clear the bit again.
+3. Load the final code with cmp cleared, and keep it.
+
+In comparator mode one more unit current shifts the decision by half a step,
+so the search ends on the code nearest zero offset. The 3 ms wait covers the
+slowest decision, from either rail at a tenth of a step of overdrive (at most
+2.4 ms at the corners and crossings that were simulated).
+
+Trim register
+-------------
+
+The register holds cmp, mon and code[5:0]. The tester shifts an 8-bit word
+into sdi, first bit first (cmp, mon, code5 down to code0), on rising sclk
+edges, then raises sle over one more rising edge to copy the word to the
+outputs. While sle is high the shift register holds, so further sclk edges
+load the same word again. An edge with sle high before all 8 bits are in loads
+the partial word as it stands. rst_n clears the register to code 32 with cmp
+and mon low, at once.
+
+.. list-table:: Register timing (dvdd 1.08 to 1.32 V)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - sclk frequency
+     - at most 10 MHz
+   * - sdi and sle change
+     - within 10 ns after the falling sclk edge
+   * - sdi and sle stable before and after the rising sclk edge
+     - 40 ns
+   * - rst_n release
+     - while sclk is low, at least 50 ns before the next rising edge
+   * - outputs settled after the loading edge
+     - 50 ns
+   * - load on each output
+     - one level shifter and its wire, about 30 fF
+
+The register has been through the PDK's stock OpenROAD flow at its slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate; its
+routed layout is shown below.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is the worst over the five corners (tt, ss_cold and
+ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -40 and 125 C, with worst- or
+best-case passives), or over 30 mismatch seeds where the row says so, from
+the CI run of 2026-12-25 on commit 11b7eb3 (``.ci/run`` on a fresh clone),
+which ended ``SIGNOFF PASS`` for the core and for the whole amplifier. The
+From column says what was simulated. "Extracted core" means the drawn core's
+extracted netlist with the other blocks as schematics with estimated wire
+loads. The margin is the distance from the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - From
+   * - DC open-loop gain
+     - input 1.4 and 2.0 V
+     - at least 85 dB
+     - 126.9 dB
+     - ss_cold
+     - 41.89 dB
+     - extracted core
+   * - Unity-gain frequency
+     - loop gain, 10 pF
+     - at least 4 MHz
+     - 6.951 MHz
+     - ff_hot
+     - 2.951 MHz
+     - extracted core
+   * - Phase margin
+     - loop gain, 10 pF
+     - at least 55 deg
+     - 58.34 deg
+     - ff_hot
+     - 3.338 deg
+     - extracted core
+   * - Small-step overshoot
+     - 10 mV step at 1.4 and 2.0 V, 10 pF
+     - at most 13 %
+     - 8.53 %
+     - ff_hot
+     - 4.47 %
+     - extracted core
+   * - Settled buffer error
+     - input 1.4 to 2.0 V, tt
+     - at most 0.4 mV
+     - 0.1407 mV
+     - tt
+     - 0.2593 mV
+     - extracted core
+   * - Settled buffer error
+     - input 1.4 to 2.0 V
+     - at most 1.5 mV
+     - 0.1701 mV
+     - ss_hot
+     - 1.33 mV
+     - extracted core
+   * - Supply current
+     - tt, worst trim code
+     - at most 400 uA
+     - 211.7 uA
+     - tt
+     - 188.3 uA
+     - extracted core
+   * - Trim range from mid-scale
+     - smaller direction
+     - at least 6 mV
+     - 7.42 mV
+     - ff_cold
+     - 1.42 mV
+     - extracted core
+   * - Trim step
+     - largest between adjacent codes
+     - at most 0.4 mV
+     - 0.3285 mV
+     - ss_hot
+     - 0.07153 mV
+     - extracted core
+   * - Trim step
+     - 30 seeds, tt
+     - at most 0.4 mV
+     - 0.3151 mV
+     - tt sample 3
+     - 0.08487 mV
+     - extracted core
+   * - Trim step
+     - 30 seeds, ss_hot
+     - at most 0.4 mV
+     - 0.3709 mV
+     - ss_hot sample 3
+     - 0.02912 mV
+     - extracted core
+   * - Trim step, core alone
+     - -
+     - at most 0.4 mV
+     - 0.3285 mV
+     - ss_hot
+     - 0.07153 mV
+     - extracted core
+   * - Smallest signed trim step
+     - -
+     - at least 0.001 mV
+     - 0.2371 mV
+     - ff_cold
+     - 0.2361 mV
+     - extracted core
+   * - Smallest signed trim step
+     - 30 seeds, tt
+     - at least 0.001 mV
+     - 0.2339 mV
+     - tt sample 10
+     - 0.2329 mV
+     - extracted core
+   * - Residual offset after trim
+     - 27 C, input 1.4 to 2.0 V, 30 seeds
+     - at most 400 uV
+     - 131.4 uV
+     - tt sample 11
+     - 268.6 uV
+     - extracted core
+   * - Held offset
+     - -40 to 125 C, 3.0 to 3.6 V, 30 seeds
+     - at most 1.5 mV
+     - 0.2985 mV
+     - tt sample 17
+     - 1.202 mV
+     - extracted core
+   * - Held offset near the end of the range
+     - pair shifted by +6 and -6 mV
+     - at most 1.5 mV
+     - 1.388 mV
+     - ss_cold
+     - 0.1121 mV
+     - extracted core
+   * - Model against transistors
+     - untrimmed offset, 30 seeds
+     - at most 100 uV
+     - 18.45 uV
+     - tt sample 13
+     - 81.55 uV
+     - model against the extracted core
+   * - Input noise at 1 kHz (stretch)
+     - .noise, 1 kohm source included
+     - at most 40 nV/rtHz
+     - 51.92 nV/rtHz
+     - ss_hot
+     - missed by 11.92 nV/rtHz
+     - extracted core
+   * - Start-up error, vdd first
+     - -
+     - at most 1.5 mV
+     - 0.169 mV
+     - ss_hot
+     - 1.331 mV
+     - extracted core
+   * - Start-up error, dvdd first
+     - -
+     - at most 1.5 mV
+     - 0.169 mV
+     - ss_hot
+     - 1.331 mV
+     - extracted core
+   * - Comparator decision time
+     - 0.1 step overdrive, either rail
+     - at most 3000 us
+     - 1939 us
+     - ss_hot
+     - 1061 us
+     - extracted core
+   * - Headroom
+     - smallest Vds - Vdsat, input 1.4 and 2.0 V
+     - at least 50 mV
+     - 92.7 mV
+     - ss_cold
+     - 42.7 mV
+     - extracted core
+   * - Bridge kick
+     - mode changes at either rail
+     - at most 50 uA
+     - 18.83 uA
+     - ff_cold
+     - 31.17 uA
+     - extracted core
+   * - Break-before-make gap
+     - entering and leaving comparator mode
+     - at least 20 ns
+     - 106.8 ns
+     - ff_cold
+     - 86.77 ns
+     - schematic
+   * - Monitor supply change
+     - 1 Mohm and 20 pF on atest
+     - at most 1 %
+     - 9.487e-05 %
+     - ss_hot
+     - 0.9999 %
+     - extracted core
+   * - Monitor reading error
+     - against unloaded nbias
+     - at most 1 %
+     - 0.4614 %
+     - ff_hot
+     - 0.5386 %
+     - extracted core
+   * - Level-shifter static current
+     - -
+     - at most 2 uA
+     - 1.061 uA
+     - ff_cold
+     - 0.9388 uA
+     - schematic
+   * - Register in the loop
+     - codes loaded serially, pins and tout
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - RTL in the amplifier's loop
+   * - Register self-check failures
+     - -
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - RTL in Icarus
+   * - Register outputs unknown after reset
+     - -
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - RTL in Icarus
+   * - Register setup slack
+     - slow and fast corners, 5% derate
+     - at least 0 ns
+     - 38.92 ns
+     - tt
+     - 38.92 ns
+     - routed register
+   * - Register hold slack
+     - slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.1271 ns
+     - tt
+     - 0.1271 ns
+     - routed register
+   * - Register router violations
+     - -
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - routed register
+
+The slow and fast lots (30 seeds at ss_hot and ff_cold) and six crossings of
+process, supply, temperature and passives were run once outside CI, and every
+row held there too (see the project's record, Crossings and lots).
+
+Typical curves
+--------------
+
+``make plots`` (``doc/plots.py``) draws these from its own runs in
+``build/plots``, named in each caption. They ran on 2026-12-25 with the same
+circuits as the electrical table's run, and with the core extracted.
+
+.. figure:: plot_loop_gain.png
+
+   Loop gain at 1.4 V input with 10 pF, at tt, ss_hot and ff_hot. The
+   lowest phase margin is at ff_hot (58.7 degrees at 1.4 V), where the
+   nulling zero sits highest.
+
+.. figure:: plot_trim_transfer.png
+
+   Buffer offset against code at the five corners. The step grows from
+   0.240 mV at ff_cold to 0.328 mV at ss_hot, as Id/gm of the pair does.
+
+.. figure:: plot_offset_histograms.png
+
+   Untrimmed offset at code 32 over the 30 transistor seeds, and the residual
+   after the trim at 27 C for the first 12 of them, over 10,000 parts of the
+   offset model (``make model-mc``, sensitivities from the schematic at tt,
+   untrimmed sigma 0.42 mV, worst residual 134 uV).
+
+.. figure:: plot_held_residual.png
+
+   Held offset against temperature at both supplies for the worst five of
+   those 12 seeds. The model's 10,000 parts held within 0.39 mV.
+
+.. figure:: plot_noise.png
+
+   Input-referred noise density. Flicker noise of the pair (about 38% of the
+   1 kHz power on each side) and the load (about 11% each) sets the 1 kHz
+   figure, as ``model/noise.py`` splits it by role at tt.
+
+.. figure:: plot_step.png
+
+   Response to a 10 mV input step at 1.4 V and 2.0 V at tt.
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The core (first stage and trim DAC), 475 x 249 um, drawn by
+   ``layout/core.py`` and rendered by ``layout/picture.py``.
+
+.. figure:: trimreg_layout.png
+
+   The trim register after the stock flow, rendered by ``flow/picture.py``.
+
+Not measured
+------------
+
+These were not simulated, or only in part, and the reasons are given here so
+that nobody takes the table for more than it is.
+
+- Only the core is drawn and extracted. The bias cell, the second stage, the
+  test network and the level shifters are simulated as schematics with
+  estimated wire loads, and there is no top-level layout, pad ring or ESD.
+- Input noise is a .noise estimate. ngspice has no periodic noise analysis and
+  its devices are silent in transient, so noise during mode changes or from
+  the switches' charge is not covered. The 40 nV/rtHz figure is a stretch goal
+  of the specification and is missed (see the table).
+- Mismatch was run over 30 fixed seeds at tt for every seed row, and at
+  ss_hot for the step. The slow and fast lots were run once over the same 30
+  seeds outside CI. The histograms' 10,000 parts come from the model, not
+  from transistors.
+- The crossings of process against supply, temperature and passives were run
+  once outside CI, with nominal devices.
+- Long-term drift, ageing, hysteresis after thermal cycling, package stress
+  and the effect of the tester's contact resistance are not modelled.
+- PSRR and CMRR against frequency, large-signal distortion and the output's
+  short-circuit current are not specified and were not measured. The
+  settled error over the input range (row follow) includes the DC common-mode
+  error.
+- The register's layout was checked by the flow's own router and timing
+  only. It was not run through the PDK's DRC and LVS decks, and it is not
+  placed beside the core.

@@ -26,66 +26,117 @@ on a square law fitted locally to the kit's devices (`sizing/fit.py`).
 ## Results
 
 These figures come from the CI run of 2026-12-25, `.ci/run` on a fresh clone
-of commit d2b6840. They are schematic figures: the core is not drawn yet, so
-nothing is extracted. The run ended `SIGNOFF OPEN`, with every failure on the
-pending list. The rows that fail are those of the model, the trim register and
-its flow, which are not built yet and have no value. Mismatch rows give the
-worst of 30 seeds.
+of commit 11b7eb3 with an empty HOME. It took 57 minutes on eight cores. The
+core is drawn and extracted in both configurations, and the other blocks are
+schematics with their estimated wire loads; the Source column says which.
+`signoff/core.toml` ended `SIGNOFF PASS` and `signoff/majtrim.toml` ended
+`SIGNOFF PASS`. Mismatch rows give the worst of 30 seeds.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| DC open-loop gain, input common mode 1.4 V and 2.0 V | at least 85 | 126.92 | dB | ss_cold | 126.92 | 130.44 | met on the schematic |
-| Unity-gain frequency of the loop gain with 10 pF (extracted core) | at least 4 | 6.9848 | MHz | ff_hot | 6.9848 | 14.169 | met on the schematic |
-| Phase margin of the loop gain with 10 pF (extracted core) | at least 55 | 60.282 | deg | ff_hot | 60.282 | 72.21 | met on the schematic |
-| Trim range from mid-scale, the smaller of the two directions | at least 6 | 7.4212 | mV | ff_cold | 7.4212 | 10.157 | met on the schematic |
-| Largest offset step between adjacent trim codes | at most 0.4 | 0.32843 | mV | ss_hot | 0.23993 | 0.32843 | met on the schematic |
-| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.30719 | mV | tt sample 2 | 0.26036 | 0.30719 | met on the schematic |
-| Residual offset after the production trim at 27 C, over 30 mismatch seeds | at most 400 | 136.39 | uV | tt sample 28 | 5.3588 | 136.39 | met on the schematic |
-| Residual offset from -40 to 125 C and 3.0 to 3.6 V with the 27 C code held, same seeds | at most 1.5 | 0.27289 | mV | tt sample 25 | 0.021728 | 0.27289 | met on the schematic |
-| Supply current at the worst trim code | at most 400 | 201.38 | uA | tt | 201.38 | 201.38 | met on the schematic |
-| Input noise density at 1 kHz (schematic, estimated from .noise) | at most 40 | 51.943 | nV/rtHz | ss_hot | 35.748 | 51.943 | missed on the schematic (stretch) |
-| Settled buffer error over the 1.4 to 2.0 V input range, typical corner | at most 0.4 | 0.14077 | mV | tt | 0.14077 | 0.14077 | met on the schematic |
-| Settled buffer error over the 1.4 to 2.0 V input range | at most 1.5 | 0.17012 | mV | ss_hot | 0.12563 | 0.17012 | met on the schematic |
-| Small-step overshoot in unity gain with 10 pF (13% is a two-pole loop at 55 degrees) | at most 13 | 7.498 | % | ff_hot | 3.2e-05 | 7.498 | met on the schematic |
-| Buffer error after both supplies ramp up, the analog supply first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met on the schematic |
-| Untrimmed offset of the model against the transistors, every seed | at most 100 |  | uV |  |  |  | not measured |
-| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.36273 | mV | ss_hot sample 2 | 0.31809 | 0.36273 | met on the schematic |
-| Buffer error after both supplies ramp up, dvdd first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met on the schematic |
-| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1940.4 | us | ss_hot | 1435.1 | 1940.4 | met on the schematic |
-| Smallest Vds minus Vdsat of the analog devices, input at 1.4 V and 2.0 V | at least 50 | 91.561 | mV | ss_cold | 91.561 | 107.93 | met on the schematic |
-| Gap between one loop switch opening and the other closing, entering and leaving comparator mode | at least 20 | 71.948 | ns | ff_cold | 71.948 | 226.3 | met on the schematic |
-| Peak current into the bridge's 1 kohm source during a mode change with the output at a rail | at most 50 | 24.433 | uA | ff_cold | 7.7102 | 24.433 | met on the schematic |
-| Level shifters at code 32 and buffer mode while dvdd is absent, and after it leaves again | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Every level shifter follows its input once dvdd is up | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Static current of the level shifters and the dvdd detector | at most 2 | 1.0612 | uA | ff_cold | 0.34927 | 1.0612 | met on the schematic |
+The drawn core alone (`signoff/core.toml`): DRC clean, LVS matched, extracted,
+and its trim step on the extracted core at the five corners.
 
-The noise row is a stretch goal and is missed at three of the five corners;
-it stands in `signoff/pending` with the rest.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Largest offset step between adjacent trim codes, with the core drawn and extracted | at most 0.4 | 0.32847 | mV | ss_hot | 0.2399 | 0.32847 | met | extracted core |
+| N+ areas outside a well farther than 20 um from a contacted substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met | drawn core |
+| Spaces below the limit beside a wide line over a long run, Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | tt | 0 | 0 | met | drawn core |
+
+The whole amplifier (`signoff/majtrim.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| DC open-loop gain, input common mode 1.4 V and 2.0 V | at least 85 | 126.89 | dB | ss_cold | 126.89 | 130.42 | met | extracted core, other blocks schematic |
+| Unity-gain frequency of the loop gain with 10 pF (extracted core) | at least 4 | 6.9508 | MHz | ff_hot | 6.9508 | 14.054 | met | extracted core, other blocks schematic |
+| Phase margin of the loop gain with 10 pF (extracted core) | at least 55 | 58.338 | deg | ff_hot | 58.338 | 70.094 | met | extracted core, other blocks schematic |
+| Trim range from mid-scale, the smaller of the two directions | at least 6 | 7.4199 | mV | ff_cold | 7.4199 | 10.157 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes | at most 0.4 | 0.32847 | mV | ss_hot | 0.2399 | 0.32847 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.31513 | mV | tt sample 3 | 0.26858 | 0.31513 | met | extracted core, other blocks schematic |
+| Residual offset after the production trim at 27 C, over 30 mismatch seeds | at most 400 | 131.45 | uV | tt sample 11 | 0.5942 | 131.45 | met | extracted core, other blocks schematic |
+| Residual offset from -40 to 125 C and 3.0 to 3.6 V with the 27 C code held, same seeds | at most 1.5 | 0.29847 | mV | tt sample 17 | 0.017987 | 0.29847 | met | extracted core, other blocks schematic |
+| Supply current at the worst trim code | at most 400 | 211.74 | uA | tt | 211.74 | 211.74 | met | extracted core, other blocks schematic |
+| Input noise density at 1 kHz (schematic, estimated from .noise) | at most 40 | 51.916 | nV/rtHz | ss_hot | 35.724 | 51.916 | missed (stretch) | extracted core, other blocks schematic |
+| Settled buffer error over the 1.4 to 2.0 V input range, typical corner | at most 0.4 | 0.14073 | mV | tt | 0.14073 | 0.14073 | met | extracted core, other blocks schematic |
+| Settled buffer error over the 1.4 to 2.0 V input range | at most 1.5 | 0.17009 | mV | ss_hot | 0.12553 | 0.17009 | met | extracted core, other blocks schematic |
+| Small-step overshoot in unity gain with 10 pF (13% is a two-pole loop at 55 degrees) | at most 13 | 8.53 | % | ff_hot | 0 | 8.53 | met | extracted core, other blocks schematic |
+| Buffer error after both supplies ramp up, the analog supply first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met | extracted core, other blocks schematic |
+| Untrimmed offset of the model against the transistors, every seed | at most 100 | 18.451 | uV | tt sample 13 | 0.0851 | 18.451 | met | model against the extracted core |
+| Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack at the slow and fast corners | at least 0 | 38.923 | ns | tt | 38.923 | 38.923 | met | routed register |
+| Worst hold slack at the slow and fast corners | at least 0 | 0.1271 | ns | tt | 0.1271 | 0.1271 | met | routed register |
+| Router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed register |
+| Held offset from -40 to 125 C and 3.0 to 3.6 V of a part trimmed at 27 C with one pair side shifted by +6 mV and by -6 mV, a flat offset near the end of the trim range | at most 1.5 | 1.3879 | mV | ss_cold | 1.106 | 1.3879 | met | extracted core, other blocks schematic |
+| Smallest signed step between adjacent trim codes in the DAC's direction; 1 uV, above ngspice's noise on the offset, stands in for a bound above zero | at least 0.001 | 0.23712 | mV | ff_cold | 0.23712 | 0.32496 | met | extracted core, other blocks schematic |
+| Smallest signed step between adjacent trim codes in the DAC's direction, over 30 mismatch seeds | at least 0.001 | 0.23393 | mV | tt sample 10 | 0.23393 | 0.27266 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.37088 | mV | ss_hot sample 3 | 0.32576 | 0.37088 | met | extracted core, other blocks schematic |
+| Buffer error after both supplies ramp up, dvdd first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met | extracted core, other blocks schematic |
+| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1939.2 | us | ss_hot | 1434.7 | 1939.2 | met | extracted core, other blocks schematic |
+| Smallest Vds minus Vdsat of the analog devices, input at 1.4 V and 2.0 V | at least 50 | 92.699 | mV | ss_cold | 92.699 | 108.59 | met | extracted core, other blocks schematic |
+| Gap between one loop switch opening and the other closing, entering and leaving comparator mode | at least 20 | 106.77 | ns | ff_cold | 106.77 | 337.09 | met | schematic |
+| Peak current in the bridge's 1 kohm source on the whole amplifier, entering and leaving comparator mode at each rail | at most 50 | 18.829 | uA | ff_cold | 8.252 | 18.829 | met | extracted core, other blocks schematic |
+| Change of supply current from buffer mode to monitor mode, with the tester's 1 Mohm and 20 pF on atest | at most 1 | 9.4869e-05 | % | ss_hot | 4.6944e-05 | 9.4869e-05 | met | extracted core, other blocks schematic |
+| atest in monitor mode against nbias in buffer mode, with the tester's 1 Mohm and 20 pF on atest | at most 1 | 0.46143 | % | ff_hot | 0.029147 | 0.46143 | met | extracted core, other blocks schematic |
+| Level shifters at code 32 and buffer mode while dvdd is absent, and after it leaves again | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
+| Every level shifter follows its input once dvdd is up | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
+| Static current of the level shifters and the dvdd detector | at most 2 | 1.0612 | uA | ff_cold | 0.34927 | 1.0612 | met | schematic |
+| Codes 0 and 63, then 32, 33 and 31 in comparator mode, loaded through the register RTL in Icarus: pins off their word, and tout on the wrong side | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic |
+| Trim range from mid-scale with the codes loaded serially through the register | at least 6 | 7.42 | mV | ff_cold | 7.42 | 10.157 | met | extracted core, other blocks schematic |
+
+The noise row is a stretch goal of the specification. It is missed at tt,
+ss_hot and ff_hot (42.5, 51.9 and 48.1 nV/rtHz) and met at the cold corners,
+and it stands in `signoff/pending` with the reason. The unity-gain frequency
+and phase margin rows are extracted figures. Beside the schematic with its
+estimated wire loads (CI run of 2026-12-25 on commit d2b6840), the extraction
+costs a little of both:
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| UGF, worst (ff_hot) | 6.98 MHz | 6.95 MHz |
+| UGF, greatest | 14.17 MHz | 14.05 MHz |
+| Phase margin, worst (ff_hot) | 60.3 deg | 58.3 deg |
+| Phase margin, greatest | 72.2 deg | 70.1 deg |
+
+The three planted faults of `signoff/majtrim.toml` (`tests/faults/`) were
+each caught in that run: the shorted nulling resistor by phase_margin, the DAC
+diode with half its units by trim_step, and the register shifting toward its
+low bit by logic_bench. The layout fault of `signoff/core.toml` (a missing
+via) was caught by LVS. On a patched copy, `signoff sim` of the trim bench at
+tt read a step of 0.546 mV with the half diode, and the model bench over two
+seeds printed a model step of 0.537 mV beside the transistors' 0.544 mV, so
+the model's step moves with the fault.
+
+The run took 57 minutes, over the 30 minutes that CI aims at, and
+`signoff/pending` says so (row ci-time). The decision bench at ff_hot alone
+ran 23 minutes.
 
 Each bench's wall time at tt in that run, read from the file times of its run
-folder, while the sign-off ran its other simulations alongside. The spec check
-as a whole took 620 s on eight cores.
+folder, while the tests, the other configuration and the sign-off's other
+simulations ran alongside on the eight cores.
 
 | Bench | Figures | Wall time at tt |
 |---|---|---|
-| openloop | dc_gain_db, ugf_mhz, pm_deg | 14 s |
-| trim | range_mv, step_mv | 34 s |
-| production | residual_uv, held_mv (one seed) | 90 s |
-| supply | idd_ua | 16 s |
-| noise | en_1khz_nv | 4 s |
-| follow | error_mv | 7 s |
-| step | overshoot_pct | 16 s |
-| startup | error_mv | 6 s |
-| startup_reverse | error_mv | 9 s |
-| decision | time_us | 3 s |
-| headroom | margin_mv | 6 s |
-| testnet | gap_min_ns, inp_peak_ua | 2 s |
+| openloop | dc_gain_db, ugf_mhz, pm_deg | 37 s |
+| trim | range_mv, step_mv, min_step_mv | 146 s |
+| production | residual_uv, held_mv (one seed) | 184 to 206 s a seed |
+| held_edge | held_mv (two parts, pair shifted by +6 and -6 mV) | 296 s |
+| supply | idd_ua | 43 s |
+| noise | en_1khz_nv, and the spectrum for the datasheet | 7 s |
+| follow | error_mv | 15 s |
+| step | overshoot_pct | 32 s |
+| startup | error_mv | 14 s |
+| startup_reverse | error_mv | 24 s |
+| decision | time_us | 47 s, and 23 minutes at ff_hot |
+| headroom | margin_mv | 10 s |
+| testnet | gap_min_ns, inp_peak_ua | 4 s |
+| kick | inp_peak_ua | 289 s |
+| monitor | idd_change_pct, atest_error_pct | 14 s |
 | lvlshift | hold_ok, follow_ok, idd_static_ua | 4 s |
+| model | agreement_uv, model_step_mv, transistor_step_mv (one seed) | 40 s a seed |
+| loop | failures, range_mv | 49 s |
+| logic | failures, unknown_outputs | under 1 s |
+| flow | setup_slack_ns, hold_slack_ns, route_violations | 42 s |
+| core_trim (core.toml) | step_mv | 153 s |
+| rules (core.toml) | tie_violations, wide_space_violations | 4 s |
 
 ## Pins
 
@@ -145,14 +196,18 @@ violations, which core.toml's `rules` bench gives as rows.
 ## Using it
 
 The project needs these tools on the machine: the sign-off command `signoff`,
-ngspice with the kit's compiled models, the IHP SG13G2 kit under `$PDK_ROOT`,
-and a Python with the klayout module (`$PYTHON_EXE`, by default
-`/opt/eda/bin/python3`) for the layout scripts. Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means every failure
-is on the pending list, `signoff/pending`, which CI prints.
+ngspice with the PDK's compiled models and its d_cosim bridge to Icarus
+Verilog (`ivlng`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and a
+Python with the klayout module (`$PYTHON_EXE`, by default
+`/opt/eda/bin/python3`) for the layout scripts. `.ci/run` installs the few
+Debian packages that the flow and the faults need (`time`, `python3-yaml`,
+`patch`). Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+`SIGNOFF OPEN` means every failure is on the pending list, `signoff/pending`,
+which CI prints.
 
     make          # sizing and the typical-corner benches
-    make check    # tests, then signoff run on signoff/core.toml and signoff/majtrim.toml, whole
+    make check    # tests, and signoff run on signoff/core.toml and signoff/majtrim.toml, whole, side by side
 
 Both install the Python packages in `requirements.txt` first and draw the core
 before any simulation. Other targets:
@@ -165,8 +220,10 @@ before any simulation. Other targets:
 | `make timed` | the whole trim search as one transient at the procedure's timing, seeds 1 to 3 at tt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the five corners do not hold (`doc/crossings.rst`) |
 | `make seeds-corners` | the production bench over its 30 seeds at ss_hot and ff_cold (`doc/crossings.rst`) |
+| `make model-mc` | 10,000 parts through the offset model at tt, into `build/model/mc.csv` |
+| `make plots` | the datasheet's curves in `doc/`, each from runs that its caption names |
 
-The last three take many minutes and are not part of `make check`.
+The last five take minutes to an hour and are not part of `make check`.
 
 | Folder | Contents |
 |---|---|
@@ -175,9 +232,12 @@ The last three take many minutes and are not part of `make check`.
 | sizing/ | the fit, the sizing script and their generated tables |
 | layout/ | the core's drawing script, its picture and the rule measurements |
 | trim/ | the tester's procedure, the production bench, the trim-edge bench and the timed search |
+| model/ | the offset, trim-residue and noise model, its command bench and the many-part run |
+| rtl/ | the trim register in SystemVerilog |
+| flow/ | the register's run through the stock ORFS flow, its constraints and its picture |
 | measure/ | measurement code of the post scripts and the production bench |
 | sim/ | ngspice runs, the pipe session and the netlist reader |
 | crossings/ | the crossing and lot runs, and their passives configuration |
 | signoff/ | the locked limits, both configurations and the pending list |
-| tests/ | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design review, design failures, crossings and the layout picture |
+| tests/ | unit tests, their inputs in `tests/cases/`, the register's Icarus benches in `tests/logic/`, planted faults in `tests/faults/` |
+| doc/ | datasheet, design review, design failures, crossings, curves and layout pictures |
