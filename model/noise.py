@@ -43,15 +43,7 @@ def noise_deck(lines, nodesets=bench.DETECTOR_NODESET):
 
 def kit_resistors(files, bench_text=""):
     """Flattened paths of every kit resistor under the top instance, such as xdut.xstage2.xrz."""
-    lines = []
-    for path in files:
-        lines += netlist.logical_lines(path)
-    lines += netlist.text_lines(bench_text, Path.cwd())
-    subcircuits, outside = netlist.parse(lines)
-    tops = [netlist.instance_parts(line) for line in outside if line.startswith("x")]
-    tops = [call for call in tops if call[0] == bench.model_offset.TOP]
-    if len(tops) != 1:
-        raise ModelError(f"{len(tops)} top instances named {bench.model_offset.TOP}")
+    subcircuits, name, target, _ = netlist.top_call(files, bench_text, bench.model_offset.TOP)
 
     found = []
 
@@ -67,9 +59,6 @@ def kit_resistors(files, bench_text=""):
             elif target in subcircuits:
                 walk(target, f"{path}.{instance}", depth + 1)
 
-    name, _, target, _ = tops[0]
-    if target not in subcircuits:
-        raise ModelError(f"{name} instantiates {target}, which is not defined")
     walk(target, name, 0)
     return found
 

@@ -184,12 +184,11 @@ def flatten(subcircuits, name, path, nets, depth=0):
     return found
 
 
-def devices(paths, bench="", top="xdut"):
-    """Every kit MOS device under the top instance, in netlist order.
+def top_call(paths, bench="", top="xdut"):
+    """The deck's subcircuits and its top instance: (subcircuits, instance, subcircuit, port nets).
 
     paths holds the netlist files and bench any deck text that goes with
-    them, all read as one deck. Nets outside the top instance keep their own
-    names; inner nets get the instance path.
+    them, all read as one deck.
     """
     lines = []
     for path in paths:
@@ -207,7 +206,17 @@ def devices(paths, bench="", top="xdut"):
     ports = subcircuits[target].ports
     if len(ports) != len(nodes):
         raise NetlistError(f"{top} has {len(nodes)} nodes, subcircuit {target} has {len(ports)} ports")
-    found = flatten(subcircuits, target, name, {port: node for port, node in zip(ports, nodes)})
+    return subcircuits, name, target, dict(zip(ports, nodes))
+
+
+def devices(paths, bench="", top="xdut"):
+    """Every kit MOS device under the top instance, in netlist order.
+
+    Nets outside the top instance keep their own names; inner nets get the
+    instance path.
+    """
+    subcircuits, name, target, nets = top_call(paths, bench, top)
+    found = flatten(subcircuits, target, name, nets)
     if not found:
         raise NetlistError(f"no kit transistor under {top}")
     return found
