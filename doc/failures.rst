@@ -278,3 +278,21 @@ within the 3 ms wait, so the loop bench cannot judge code 32 by a rail. It
 judges code 32 by the side of the buffer-mode output that tout ends on, and
 loads codes 33 and 31, a whole step either side, which must reach their
 rails.
+
+Resistor body warnings in the logs
+----------------------------------
+
+Many runs printed "V(i1,c) voltage is greater than specified by vmax" (or
+``i2``) for ``xbias.xrb`` and ``xstage2.xrz``, whose body terminals sit at
+vss. The kit's rppd is an r3_cmc model, which prints this when a resistor end
+sits more than ``vmax`` from the body. The kit's model card sets no ``vmax``,
+so the model's own default of 9.9e9 V applies. A probe deck with one rppd
+(2 um by 36 um, body at ground) printed nothing with both ends at 0.1 to 1e8 V
+and printed the warning with them at 1e10 V. In the testnet bench at tt all 84
+warning lines come during the first Newton attempt of an operating point,
+before ngspice gives it up and starts gmin stepping. So they come from
+iterates far from any solution, which ngspice discards, and no figure is
+affected. The body at vss is how the kit's own rppd symbol ties it
+(``body=sub!``), so the netlists stay as they are. Note that this check can
+never flag a real over-voltage on a 3.6 V supply, so its lines in a log say
+nothing about the circuit.

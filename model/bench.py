@@ -10,13 +10,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Run as a script, this folder comes first on the path, and its trim.py would
-# hide the trim folder, which is a namespace package.
-sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "model"]
+sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from model import offset as model_offset  # noqa: E402
-from model import trim as model_trim  # noqa: E402
+from model import residue  # noqa: E402
 from sim import netlist, ngspice  # noqa: E402
 from sim.session import Session  # noqa: E402
 from trim import procedure  # noqa: E402
@@ -210,7 +208,7 @@ def part_figures(amplifier, devices, roles):
     start = time.monotonic()
     transistor = amplifier.offset()
     draws = model_offset.draws_from(amplifier.values(model_offset.draw_vectors(devices)), devices)
-    step = model_trim.step_from_amplifier(amplifier, roles)
+    step = residue.step_from_amplifier(amplifier, roles)
     clock["draws"] = time.monotonic() - start
 
     # the transistors' step is the mean over the whole range
@@ -219,7 +217,7 @@ def part_figures(amplifier, devices, roles):
     for code in (0, procedure.CODES - 1):
         amplifier.set_code(code)
         ends.append(amplifier.offset())
-    amplifier.set_code(model_trim.RESET_CODE)
+    amplifier.set_code(residue.RESET_CODE)
     transistor_step = (ends[1] - ends[0]) / (procedure.CODES - 1)
     clock["step"] = time.monotonic() - start
 
@@ -246,7 +244,7 @@ def report(figures, roles):
         print(f"{role.name:22} {len(role.devices):7d} {sensitivity.vt:10.3g} {1e3 * sensitivity.beta:10.3g} "
               f"{1e6 * vt:10.2f} {1e6 * beta:10.1f} {1e6 * figures['shares'][role.name]:10.3f}")
     step = figures["step"]
-    print(f"step: Iu {1e9 * step.unit_current:.3f} nA, gm1 {1e6 * step.gm1:.3f} uS, k {model_trim.K}")
+    print(f"step: Iu {1e9 * step.unit_current:.3f} nA, gm1 {1e6 * step.gm1:.3f} uS, k {residue.K}")
     print("wall time: " + ", ".join(f"{phase} {seconds:.1f} s" for phase, seconds in figures["clock"].items()))
 
 

@@ -11,14 +11,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Run as a script, this folder comes first on the path, and its trim.py would
-# hide the trim folder, which is a namespace package.
-sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "model"]
+sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from model import bench  # noqa: E402
 from model import offset as model_offset  # noqa: E402
-from model import trim as model_trim  # noqa: E402
+from model import residue  # noqa: E402
 from sim import netlist, ngspice  # noqa: E402
 from trim import procedure  # noqa: E402
 from trim.production import HELD_SUPPLIES_V, HELD_TEMPS_C  # noqa: E402
@@ -100,7 +98,7 @@ def condition_model(devices, roles, folder, cells, temp_c, supply_v, start):
     with bench.Amplifier(lines, folder, temp_c=temp_c, nodesets=start) as amplifier:
         amplifier.nominal(devices)
         systematic, sensitivities = model_offset.measure_sensitivities(amplifier, roles)
-        step = model_trim.step_from_amplifier(amplifier, roles)
+        step = residue.step_from_amplifier(amplifier, roles)
     return (systematic, sensitivities, step.step), amplifier.voltages
 
 
@@ -130,7 +128,7 @@ def main():
             models.append(model)
             systematic, _, step = models[-1]
             print(f"{temp_c} C, {supply_v} V: systematic {1e6 * systematic:+.2f} uV, step {1e3 * step:.4f} mV")
-        sign = model_trim.direction(models[0][1])
+        sign = residue.direction(models[0][1])
         constants = kit_constants()
     except (ngspice.SimError, netlist.NetlistError, model_offset.ModelError, MeasureError) as error:
         sys.exit(f"mc: {error}")
@@ -147,9 +145,9 @@ def main():
         untrimmed.append(systematic + role_vt @ vt_column + role_beta @ beta_column)
 
     steps = [step for _, _, step in models]
-    codes = np.array([model_trim.chosen_code(value, steps[0], sign) for value in untrimmed[0]])
-    residual = model_trim.held(untrimmed[0], steps[0], sign, codes)
-    held = np.column_stack([model_trim.held(values, step, sign, codes)
+    codes = np.array([residue.chosen_code(value, steps[0], sign) for value in untrimmed[0]])
+    residual = residue.held(untrimmed[0], steps[0], sign, codes)
+    held = np.column_stack([residue.held(values, step, sign, codes)
                             for values, step in zip(untrimmed[1:], steps[1:])])
     worst = worst_held(held)
 

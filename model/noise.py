@@ -9,9 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Run as a script, this folder comes first on the path, and its trim.py would
-# hide the trim folder, which is a namespace package.
-sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "model"]
+sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from model import bench  # noqa: E402

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from model import bench, mc, noise  # noqa: E402
 from model import offset as model_offset  # noqa: E402
-from model import trim as model_trim  # noqa: E402
+from model import residue  # noqa: E402
 from model.offset import ModelError, Sensitivity  # noqa: E402
 from sim import netlist, ngspice  # noqa: E402
 
@@ -210,7 +210,7 @@ def test_failed_simulation_fails(tmp_path):
 
 def test_step_is_twice_the_unit_current_over_gm1():
     units = [1e-9] * 31 + [-2e-9] * 16
-    step = model_trim.step_of(units, [2e-4, 3e-4], [-5e-4])
+    step = residue.step_of(units, [2e-4, 3e-4], [-5e-4])
     assert step.unit_current == pytest.approx(63e-9 / 63)
     assert step.gm1 == pytest.approx(5e-4)
     assert step.step == pytest.approx(2 * 1e-9 / 5e-4)
@@ -218,34 +218,34 @@ def test_step_is_twice_the_unit_current_over_gm1():
 
 def test_step_without_units_fails():
     with pytest.raises(ModelError):
-        model_trim.step_of([], [1e-4], [1e-4])
+        residue.step_of([], [1e-4], [1e-4])
     with pytest.raises(ModelError):
-        model_trim.step_of([1e-9, float("nan")], [1e-4], [1e-4])
+        residue.step_of([1e-9, float("nan")], [1e-4], [1e-4])
 
 
 def test_direction_in_both_orders():
     up = {"dac_unit5": Sensitivity(-0.03, 4e-3), "dac_unit4": Sensitivity(0.01, -2e-3)}
     down = {"dac_unit5": Sensitivity(0.03, -4e-3), "dac_unit4": Sensitivity(-0.01, 2e-3)}
-    assert model_trim.direction(up) == 1
-    assert model_trim.direction(down) == -1
+    assert residue.direction(up) == 1
+    assert residue.direction(down) == -1
     with pytest.raises(ModelError):
-        model_trim.direction({"dac_unit5": Sensitivity(0, 4e-3), "dac_unit4": Sensitivity(0, 2e-3)})
+        residue.direction({"dac_unit5": Sensitivity(0, 4e-3), "dac_unit4": Sensitivity(0, 2e-3)})
 
 
 def test_chosen_code_is_the_nearest():
-    assert model_trim.chosen_code(1.1e-3, 0.25e-3, 1) == 28
-    assert model_trim.chosen_code(0.9e-3, 0.25e-3, 1) == 28
-    assert model_trim.chosen_code(-1.2e-3, 0.25e-3, 1) == 37
-    assert model_trim.chosen_code(20e-3, 0.25e-3, 1) == 0
+    assert residue.chosen_code(1.1e-3, 0.25e-3, 1) == 28
+    assert residue.chosen_code(0.9e-3, 0.25e-3, 1) == 28
+    assert residue.chosen_code(-1.2e-3, 0.25e-3, 1) == 37
+    assert residue.chosen_code(20e-3, 0.25e-3, 1) == 0
 
 
 def test_chosen_code_refuses_a_dac_that_runs_the_other_way():
     with pytest.raises(ModelError, match="lowers"):
-        model_trim.chosen_code(1.1e-3, 0.25e-3, -1)
+        residue.chosen_code(1.1e-3, 0.25e-3, -1)
 
 
 def test_held_offset_follows_the_step_drift():
-    held = model_trim.held([1.0e-3, 1.0e-3], [0.25e-3, 0.3e-3], 1, 28)
+    held = residue.held([1.0e-3, 1.0e-3], [0.25e-3, 0.3e-3], 1, 28)
     assert held == pytest.approx([0.0, -0.2e-3])
 
 
