@@ -82,6 +82,17 @@ RUNS = {run.name: run for run in [
 ]}
 
 
+# the runs that each curve reads
+PLOT_RUNS = {
+    "loop_gain": ("openloop",),
+    "trim_transfer": ("trim_corners",),
+    "offset_histograms": ("trim_seeds", "production"),
+    "held_residual": ("production",),
+    "noise": ("noise",),
+    "step": ("step",),
+}
+
+
 class PlotError(RuntimeError):
     pass
 
@@ -457,28 +468,46 @@ def plot_noise(runs):
     return save(figure, "plot_noise.png", caption), [run]
 
 
-STEP_LINE = re.compile(r"^step (up|down) at (\S+) V: (\S+) %\s*$", re.MULTILINE)
+STEP_LINE = re.compile(r"^step (up|down) at (\S+) V: (\S+) %, within 0.1 mV after (\S+) us,", re.MULTILINE)
 
 
 def plot_step(runs):
     run = check_run(runs["step"])
     folder = run.data("tt")
     post = read_text(folder / "post.log")
-    overshoot = {}
-    for direction, base, value in STEP_LINE.findall(post):
-        overshoot.setdefault(float(base), {})[direction] = float(value)
+    edges = {}
     figure, (axis,) = new_figure()
+    zoom = axis.inset_axes([0.62, 0.3, 0.35, 0.42])
+    for direction, base, value, settle in STEP_LINE.findall(post):
+        edges.setdefault(float(base), {})[direction] = (float(value), float(settle))
     for name, base, style in (("step_low.txt", 1.4, "-"), ("step_high.txt", 2.0, "--")):
         wave = read_wrdata(folder / name, ["time", "v(out)"])
-        if set(overshoot.get(base, {})) != {"up", "down"}:
-            raise MeasureError(f"{shown(folder / 'post.log')} gives no up and down overshoot at {base} V")
-        axis.plot(1e6 * wave["time"], 1e3 * (wave["v(out)"] - base), style, linewidth=1,
-                  label=f"{base} V: overshoot {overshoot[base]['up']:.3f} % up, {overshoot[base]['down']:.3f} % down")
+        if set(edges.get(base, {})) != {"up", "down"}:
+            raise MeasureError(f"{shown(folder / 'post.log')} gives no up and down edge at {base} V")
+        (up, up_settle), (down, down_settle) = edges[base]["up"], edges[base]["down"]
+        lines = axis.plot(1e6 * wave["time"], 1e3 * (wave["v(out)"] - base), style, linewidth=1,
+                          label=f"{base} V, up and down: overshoot {up:.3f} and {down:.3f} %,\n"
+                                f"within 0.1 mV after {up_settle:.2f} and {down_settle:.2f} us")
+
+        # the 0.1 mV band about each edge's final value, up to where the edge settles
+        for (start, end), settle in (((0.5, 3.0), up_settle), ((3.0, 5.5), down_settle)):
+            final = 1e3 * (float(np.interp(end * 1e-6, wave["time"], wave["v(out)"])) - base)
+            axis.fill_between([start, end], final - 0.1, final + 0.1, color=lines[0].get_color(), alpha=0.15,
+                              linewidth=0)
+            axis.axvline(start + settle, color=lines[0].get_color(), linestyle=":", linewidth=0.8)
+        zoom.plot(1e6 * wave["time"], 1e3 * (wave["v(out)"] - base), style, linewidth=1)
+        zoom.axvline(0.5 + up_settle, color=lines[0].get_color(), linestyle=":", linewidth=0.8)
+
+    # the rising edge drawn large, where the output dips under its final value
+    zoom.set_xlim(0.45, 0.8)
+    zoom.set_ylim(9.0, 10.6)
+    zoom.tick_params(labelsize=6)
+    zoom.grid(True, linewidth=0.3)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("output above the base level (mV)")
-    axis.set_title("10 mV step in unity gain into 10 pF, tt", fontsize=10)
+    axis.set_title("10 mV step in unity gain into 10 pF, tt (band 0.1 mV, dotted where each edge settles)", fontsize=9)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(0.1, 0.5))
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     caption = f"step bench (step_low.txt, step_high.txt), 1 kohm source, tt, {source(run)}."
     return save(figure, "plot_step.png", caption), [run]
@@ -487,19 +516,25 @@ def plot_step(runs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot-only", action="store_true", help="draw from the run folders that exist, run nothing")
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOT_RUNS), help="these curves and their runs alone")
     arguments = parser.parse_args()
     signoff = os.environ.get("SIGNOFF", "signoff")
 
+    chosen = arguments.only or list(PLOT_RUNS)
+    needed = {name for plot in chosen for name in PLOT_RUNS[plot]}
     begin = time.monotonic()
     if not arguments.plot_only:
         for run in RUNS.values():
-            simulate(run, signoff)
-    if PRODUCTION_SEEDS < SEEDS:
+            if run.name in needed:
+                simulate(run, signoff)
+    if "production" in needed and PRODUCTION_SEEDS < SEEDS:
         print(f"note: the production run takes the first {PRODUCTION_SEEDS} of the {SEEDS} seeds")
 
     failures, notes = [], []
-    plots = [plot_loop_gain, plot_trim_transfer, lambda runs: plot_offset_histograms(runs, notes),
-             plot_held_residual, plot_noise, plot_step]
+    drawers = {"loop_gain": plot_loop_gain, "trim_transfer": plot_trim_transfer,
+               "offset_histograms": lambda runs: plot_offset_histograms(runs, notes),
+               "held_residual": plot_held_residual, "noise": plot_noise, "step": plot_step}
+    plots = [drawers[name] for name in PLOT_RUNS if name in chosen]
     for plot in plots:
         try:
             path, used = plot(RUNS)

@@ -1,7 +1,7 @@
 """Figures computed from ngspice output."""
 
 from measure.readers import MeasureError, read_figures, read_wrdata, run_folder, transient_fallbacks
-from measure.transient import overshoot_pct, settled_error_mv, value_at
+from measure.transient import overshoot_pct, settled_error_mv, settling_time, value_at
 from measure.trim import CODES, RESET_CODE, adjacent_steps, smallest_step, trim_figures
 from measure.worst import worst_magnitude
 
@@ -15,6 +15,7 @@ __all__ = [
     "read_wrdata",
     "run_folder",
     "settled_error_mv",
+    "settling_time",
     "smallest_step",
     "transient_fallbacks",
     "trim_figures",

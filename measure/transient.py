@@ -47,6 +47,32 @@ def overshoot_pct(time, value, t_step, v_before, v_after, t_end=None):
     return 100.0 * max(float(np.max(beyond)), 0.0) / abs(height)
 
 
+def settling_time(time, value, t_step, v_final, band, t_end=None):
+    """Time after t_step at which value enters band about v_final for good, in s.
+
+    The crossing is interpolated between samples. A value still outside the band
+    at the window's end has not settled, and fails.
+    """
+    time, (value,) = _waveform(time, value)
+    if not band > 0:
+        raise MeasureError(f"settling band must be positive, got {band!r}")
+    end = time[-1] if t_end is None else t_end
+    window = (time >= t_step) & (time <= end)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"fewer than three points between {t_step:g} and {end:g} s")
+    times, error = time[window], np.abs(value[window] - v_final)
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError(f"still {error[-1]:.3g} V from the final value at {end:g} s, outside {band:g} V")
+
+    # where the error falls through the band between the last point out and the next one in
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_step)
+
+
 def settled_error_mv(time, output, reference, ends):
     """|output - reference| in mV at the end of each settling window."""
     time, (output, reference) = _waveform(time, output, reference)

@@ -14,6 +14,7 @@ from measure import (  # noqa: E402
     read_figures,
     read_wrdata,
     settled_error_mv,
+    settling_time,
     smallest_step,
     transient_fallbacks,
     trim_figures,
@@ -170,6 +171,43 @@ def test_overshoot_rejects_a_flat_step():
 
 
 # settling
+
+@pytest.mark.parametrize("before, after", [(1.4, 1.41), (2.01, 2.0)])
+def test_settling_time_of_a_known_exponential(before, after):
+    time = np.linspace(0, 3e-6, 30001)
+    wave = before + (after - before) * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 0.2e-6))
+    expected = 0.2e-6 * math.log(0.01 / 0.1e-3)
+    assert settling_time(time, wave, 0.5e-6, after, 0.1e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_time_counts_the_last_exit_from_the_band():
+    time = np.linspace(0, 5e-6, 50001)
+    wave = 1.41 - 0.01 * np.exp(-time / 0.1e-6) - 0.3e-3 * np.exp(-((time - 2e-6) / 0.1e-6) ** 2)
+    settle = settling_time(time, wave, 0.0, 1.41, 0.1e-3)
+    dip_end = 2e-6 + 0.1e-6 * math.sqrt(math.log(3))
+    assert settle == pytest.approx(dip_end, rel=1e-3)
+
+
+def test_settling_time_looks_only_inside_its_window():
+    time = np.linspace(0, 5e-6, 50001)
+    wave = np.where(time < 3e-6, 1.41 - 0.01 * np.exp(-time / 0.1e-6), 1.4)
+    assert settling_time(time, wave, 0.0, 1.41, 0.1e-3, t_end=2.9e-6) == pytest.approx(
+        0.1e-6 * math.log(100), rel=1e-3)
+
+
+def test_settling_time_inside_the_band_from_the_start_is_zero():
+    time = np.linspace(0, 1e-6, 101)
+    assert settling_time(time, np.full(101, 1.41), 0.0, 1.41005, 0.1e-3) == 0.0
+
+
+def test_settling_time_fails_when_the_window_ends_outside_the_band():
+    time = np.linspace(0, 1e-6, 1001)
+    wave = 1.41 - 0.01 * np.exp(-time / 0.5e-6)
+    with pytest.raises(MeasureError, match="still"):
+        settling_time(time, wave, 0.0, 1.41, 0.1e-3)
+    with pytest.raises(MeasureError):
+        settling_time(time, wave, 0.0, 1.41, 0.0)
+
 
 def test_settled_error_at_each_window_end():
     time = np.linspace(0, 20e-6, 2001)
