@@ -127,10 +127,67 @@ def test_trim_deck_reads_an_inserted_offset(tmp_path):
     assert values["carry_step_mv"] == pytest.approx(0.26, abs=0.005)
 
 
+def test_trim_deck_shows_each_code_settled(tmp_path):
+    simulate("trim", tmp_path, offset="0.37m")
+    values = figures((tmp_path / "run.log").read_text(), "settle_uv")
+    # The stand-in's tail after the 8 mV jump at code 48 leaves about 0.3 uV.
+    assert 0 < values["settle_uv"] < 1
+
+
 def test_trim_deck_follows_the_step(tmp_path):
     values = figures(simulate("trim", tmp_path, offset="-1.1m", step="0.2m"), "range_mv", "step_mv")
     assert values["range_mv"] == pytest.approx(31 * 0.2, abs=0.01)
     assert values["step_mv"] == pytest.approx(0.2, abs=0.005)
+
+
+# register drivers of the trim bench
+
+SUFFIX = {"u": 1e-6, "n": 1e-9}
+
+
+def seconds(word):
+    return float(word[:-1]) * SUFFIX[word[-1]] if word[-1] in SUFFIX else float(word)
+
+
+def trim_drivers():
+    """Corners of each code driver's PWL, as (seconds, high) pairs, and the window length."""
+    text = (ROOT / "benches" / "trim.sp").read_text().replace("\n+", " ")
+    corners = {}
+    for bit, body in re.findall(r"^Vcode(\d) drive\d 0 pwl\(([^)]*)\)", text, flags=re.MULTILINE):
+        words = body.split()
+        assert all(level in ("0", "{dvdd}") for level in words[1::2])
+        corners[int(bit)] = [(seconds(time), level != "0") for time, level in zip(words[::2], words[1::2])]
+    assert sorted(corners) == list(range(6))
+    stop = re.search(r"^tran \S+ (\S+)", text, flags=re.MULTILINE)
+    return corners, seconds(stop.group(1)) / 64
+
+
+def level(corners, time):
+    times = [moment for moment, _ in corners]
+    highs = [float(high) for _, high in corners]
+    return np.interp(time, times, highs)
+
+
+def test_trim_drivers_hold_the_gray_code_of_each_window():
+    corners, window = trim_drivers()
+    seen = []
+    for index in range(64):
+        late = (index + 0.95) * window
+        code = sum(int(round(level(corners[bit], late))) << bit for bit in range(6))
+        assert code == index ^ (index >> 1)
+        seen.append(code)
+    assert sorted(seen) == list(range(64))
+
+
+def test_trim_drivers_change_one_bit_at_each_boundary_with_1ns_edges():
+    corners, window = trim_drivers()
+    starts = []
+    for points in corners.values():
+        for (before, was), (after, now) in zip(points, points[1:]):
+            if was != now:
+                assert after - before == pytest.approx(1e-9, rel=1e-6)
+                starts.append(before)
+    assert sorted(starts) == pytest.approx([index * window for index in range(1, 64)], rel=1e-9)
 
 
 def test_follow_deck_reads_the_offset_at_code_32(tmp_path):
