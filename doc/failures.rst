@@ -296,3 +296,13 @@ affected. The body at vss is how the kit's own rppd symbol ties it
 (``body=sub!``), so the netlists stay as they are. Note that this check can
 never flag a real over-voltage on a 3.6 V supply, so its lines in a log say
 nothing about the circuit.
+
+Gray-order trim drivers as pulse sources
+----------------------------------------
+
+The trim bench first stepped its codes in Gray order with each driver written
+as a pulse source of period 8 to 256 us. On seeds 2 and 3 at tt ngspice
+stopped with "timestep too small" right after the breakpoint at 72 us, at any
+step size, while the same codes at 3 us a window ran through. The cause was
+not isolated. The drivers are now PWL sources with every edge listed, and all
+60 seeds (tt and ss_hot) and the five corners ran through.
