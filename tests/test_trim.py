@@ -226,10 +226,10 @@ def test_production_trims_to_the_nearest_code(tmp_path, low, side):
     offset = boundary(low) + side * 0.1 * STEP
     result = production(tmp_path, standin(offset=f"{offset:.9g}"))
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout, "code_chosen", "code_best", "residual_uv", "held_mv")
+    values = figures(result.stdout, "code_chosen", "residual_uv", "held_mv")
     code = nearest(offset)
     assert values["code_chosen"] == code
-    assert values["code_best"] == code
+    assert "code_best" not in result.stdout
     # the stand-in does not drift, so the residual holds everywhere
     residual = abs(offset + (code - 31.5) * STEP)
     assert values["residual_uv"] == pytest.approx(1e6 * residual, abs=1.0)

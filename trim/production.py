@@ -155,14 +155,6 @@ def read_sweep(folder):
     return table["offset"]
 
 
-def sweep_offsets():
-    """Buffer-mode offsets at all 64 codes from the trim bench's deck."""
-    text = "\n".join(["Majtrim production sweep", *netlist_lines(), trim_sweep_body(), ".end", ""])
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "sweep"
-    ngspice.run(text, folder, name="sweep")
-    return list(read_sweep(folder))
-
-
 # The switches change state on a slewing output here, and with reltol 1e-4 the
 # step control ran into 'timestep too small' for a third of the seeds; the
 # decision bench's tolerances carried all 56 such runs of 19 seeds through.
@@ -254,16 +246,7 @@ def trim_part(tester):
     held = held_offsets(code)
     clock["held"] = time.monotonic() - start
 
-    # buffer-mode sweep, for comparison only: the trim bench's transient through
-    # every code, which is faster than 64 operating points
-    start = time.monotonic()
-    offsets = sweep_offsets()
-    best, expected = procedure.expected_codes(offsets)
-    clock["sweep"] = time.monotonic() - start
-
-    print(f"search found {code}, the sweep expects {expected}, smallest offset at {best} "
-          f"({1e6 * offsets[best]:+.2f} uV)")
-    return code, best, worst_magnitude(residual), worst_magnitude(held), clock
+    return code, worst_magnitude(residual), worst_magnitude(held), clock
 
 
 def main():
@@ -273,14 +256,13 @@ def main():
         deck = "\n".join(["Majtrim production trim", *lines, "", BENCH, ".end", ""])
         with Session(deck, os.environ["SIGNOFF_DIR"]) as session:
             tester = Tester(session)
-            code, best, residual, held, clock = trim_part(tester)
+            code, residual, held, clock = trim_part(tester)
     except (ngspice.SimError, MeasureError, ValueError) as error:
         sys.exit(f"production: {error}")
 
     wall = time.monotonic() - begin
     print("wall time: " + ", ".join(f"{phase} {seconds:.2f} s" for phase, seconds in clock.items()))
     print(f"code_chosen = {code}")
-    print(f"code_best = {best}")
     print(f"residual_uv = {1e6 * residual:.5g}")
     print(f"held_mv = {1e3 * held:.5g}")
     print(f"wall_s = {wall:.3g}")
