@@ -236,6 +236,14 @@ def test_production_trims_to_the_nearest_code(tmp_path, low, side):
     assert values["held_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
 
 
+def test_production_refuses_an_unsettled_window(tmp_path):
+    # a 1 kHz loop is far from settled 15 us after the input step
+    result = production(tmp_path, standin(offset="0.05m", gbw="1k"))
+    assert result.returncode != 0
+    assert "has not settled" in result.stderr
+    assert "residual_uv" not in result.stdout
+
+
 def test_production_fails_on_a_broken_netlist(tmp_path):
     broken = standin().replace(".ends majtrim", "xbroken vdd vss nokit\n.ends majtrim")
     result = production(tmp_path, broken)

@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import RESET_CODE, MeasureError, read_figures, read_wrdata, worst_magnitude  # noqa: E402
+from measure import (RESET_CODE, MeasureError, read_figures, read_wrdata, transient_fallbacks,  # noqa: E402
+                     worst_magnitude)
 from sim import ngspice  # noqa: E402
 from sim.session import Session  # noqa: E402
 from trim import procedure  # noqa: E402
@@ -52,10 +53,12 @@ Rmon drivemon mon 1k
 RESET_DRIVERS = "\n".join(f"Vcode{bit} drive{bit} 0 {'{dvdd}' if RESET_CODE >> bit & 1 else 0}\n"
                            f"Rcode{bit} drive{bit} code{bit} 1k" for bit in reversed(range(procedure.BITS)))
 
-BENCH = bench_lines("{vdd}", TRIM_INPUT_V, RESET_DRIVERS, 0) + """
-* With dvdd up the detector's node sits near ground; starting Newton there
-* avoids the detector's stalls that the transient fallback cannot mend.
-.nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
+# With dvdd up the detector's node sits near ground; starting Newton there
+# avoids the detector's stalls that the transient fallback cannot mend.
+DETECTOR_NODESET = ".nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={supply} v(xdut.xshift.hold)=0"
+
+BENCH = bench_lines("{vdd}", TRIM_INPUT_V, RESET_DRIVERS, 0) + f"""
+{DETECTOR_NODESET.format(supply="{vdd}")}
 
 * Tighter tolerances left this circuit with no operating point at some
 * conditions. This deck only takes the comparator's decisions, which read the
@@ -155,64 +158,78 @@ def read_sweep(folder):
     return table["offset"]
 
 
-# The switches change state on a slewing output here, and with reltol 1e-4 the
-# step control ran into 'timestep too small' for a third of the seeds; the
-# decision bench's tolerances carried all 56 such runs of 19 seeds through.
+# Each run starts from a buffer-mode operating point, which Newton reached
+# through gmin stepping from the detector's nodeset for every seed at tt. A
+# fallback to a transient operating point is refused, because buffer-mode
+# points in the tester's session once ended in 'timestep too small'.
 BUFFER_CONTROL = """
-.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+{nodeset}
+.option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-13
 
 .control
 option temp = {temp}
 {alters}
 save v(out) v(inp)
-tran 50n {stop}u 0 200n
+tran 50n {stop}u 0 1u
 let offset = v(out) - v(inp)
 {reads}
 .endc
 """
 
-WINDOW_US = 60
-START_US = 5
+WINDOW_US = 30
+EARLY_US = 15
+LATE_US = 28
+SETTLED_V = 1e-6
 
 
 def buffer_offsets(code, temp_c, conditions, alters=(), label="buffer"):
     """Buffer offsets at each (supply, input) condition with the code held.
 
-    Operating points in buffer mode failed for some seeds at some conditions,
-    while comparator-mode ones did not. So each run starts from a comparator
-    operating point, leaves comparator mode after 5 us as the tester does, and
-    steps the supply and input through the conditions in one transient.
+    The run starts from a buffer-mode operating point at the first condition
+    and steps the supply and input through the others in one transient, a
+    window each. Every window is read twice, EARLY_US and LATE_US after its
+    step, and the later reading counts once the two agree within SETTLED_V.
     alters are ngspice commands run before the transient.
     """
-    supply, level = [], []
+    supply, level, reads = [], [], []
     for index, (supply_v, input_v) in enumerate(conditions):
-        start = START_US + index * WINDOW_US
+        start = index * WINDOW_US
         supply += [f"{start}u {supply_v}", f"{start + WINDOW_US - 1}u {supply_v}"]
         level += [f"{start}u {input_v}", f"{start + WINDOW_US - 1}u {input_v}"]
-    first_supply, first_input = conditions[0]
-    supply = [f"0 {first_supply}"] + supply
-    level = [f"0 {first_input}"] + level
-    reads = "\n".join(f"meas tran offset_{index} find offset at={START_US + (index + 1) * WINDOW_US - 2}u"
-                      for index in range(len(conditions)))
+        reads += [f"meas tran early_{index} find offset at={start + EARLY_US}u",
+                  f"meas tran offset_{index} find offset at={start + LATE_US}u",
+                  f"let drift_{index} = offset_{index} - early_{index}",
+                  f"print drift_{index}"]
     drivers = "\n".join(f"Ecode{bit} drive{bit} 0 dvdd 0 {code >> bit & 1}\nRcode{bit} drive{bit} code{bit} 1k"
                         for bit in reversed(range(procedure.BITS)))
-    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers,
-                        f"pwl(0 {{dvdd}} {START_US}u {{dvdd}} {START_US + 0.001}u 0)")
-    bench += BUFFER_CONTROL.format(temp=temp_c, alters="\n".join(alters), reads=reads,
-                                   stop=START_US + len(conditions) * WINDOW_US)
+    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers, 0)
+    bench += BUFFER_CONTROL.format(nodeset=DETECTOR_NODESET.format(supply=conditions[0][0]), temp=temp_c,
+                                   alters="\n".join(alters), reads="\n".join(reads),
+                                   stop=len(conditions) * WINDOW_US)
     name = f"{label}_{temp_c}"
     deck = "\n".join([f"Majtrim buffer offsets at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     figures = ngspice.as_dict(ngspice.run(deck, folder, name=name))
-    temps = re.findall(r"analysis at TEMP = (\S+)", (folder / f"{name}.log").read_text())
+    log = folder / f"{name}.log"
+    if transient_fallbacks(log):
+        raise ngspice.SimError(f"the buffer operating point at {temp_c} C only converged as a transient")
+    temps = re.findall(r"analysis at TEMP = (\S+)", log.read_text())
     if not temps or any(abs(float(value) - temp_c) > 1e-6 for value in temps):
         raise MeasureError(f"buffer run at {temp_c} C ran at {temps} C")
+
     values = []
-    for index in range(len(conditions)):
-        found = figures.get(f"offset_{index}", [])
-        if len(found) != 1:
-            raise MeasureError(f"buffer run at {temp_c} C printed offset_{index} as {found}")
-        values.append(found[0])
+    for index, (supply_v, input_v) in enumerate(conditions):
+        found = {key: figures.get(f"{key}_{index}", []) for key in ("offset", "drift")}
+        if any(len(found[key]) != 1 for key in found):
+            raise MeasureError(f"buffer run at {temp_c} C printed offset_{index} as {found['offset']} "
+                               f"and drift_{index} as {found['drift']}")
+        offset, drift = found["offset"][0], found["drift"][0]
+        print(f"settling at {temp_c} C, {supply_v} V, {input_v} V: {1e6 * drift:+.4f} uV "
+              f"from {EARLY_US} to {LATE_US} us")
+        if not abs(drift) <= SETTLED_V:
+            raise MeasureError(f"buffer offset at {temp_c} C, {supply_v} V, {input_v} V moved "
+                               f"{1e6 * drift:+.3f} uV from {EARLY_US} to {LATE_US} us, so it has not settled")
+        values.append(offset)
     return values
 
 
