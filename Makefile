@@ -8,7 +8,7 @@ CONFIG := signoff/majtrim.toml
 CORE_CONFIG := signoff/core.toml
 TT_BENCHES := openloop trim production supply noise follow step startup
 
-.PHONY: all deps fit sizes layout layout-picture typical timed crossings seeds-corners model-mc plots check test signoff clean
+.PHONY: all deps fit sizes layout layout-picture typical timed sweep-compare crossings seeds-corners model-mc plots check test signoff clean
 
 all: sizes typical
 
@@ -46,6 +46,14 @@ typical: deps layout
 timed: deps
 	mkdir -p build/timed
 	$(PYTHON) trim/timed.py --corner tt --seeds 1 2 3 --rundir build/timed --out build/timed/results.txt
+
+# Outside CI: the search's code against the best code of a buffer-mode sweep,
+# over production's 30 seeds at tt (about 45 minutes of CPU).
+sweep-compare: deps layout
+	mkdir -p build/sweep-compare
+	$(SIGNOFF) sim trim/compare.toml sweep_compare --corner tt --samples 30 -j 2 --out build/sweep-compare/runs \
+		> build/sweep-compare/runs.txt 2>&1 || { cat build/sweep-compare/runs.txt; exit 1; }
+	$(PYTHON) trim/compare.py --summary build/sweep-compare/runs/spec/sweep_compare --out build/sweep-compare/result.txt
 
 # Outside CI: the crossings of the ranges, and production on slow and fast lots.
 crossings: deps layout
