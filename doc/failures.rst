@@ -135,10 +135,18 @@ seeds: an operating point in buffer mode, after a temperature or supply change,
 ended in 'timestep too small' with ngspice naming the detector's sense node.
 Replacing the detector by a resistor moved the name to the next node in order
 and did not cure it, so the node named was only the first that failed Newton's
-test. The residual and held readings are now transients: each starts from a
-comparator-mode operating point (which converged for every seed), leaves
-comparator mode at 5 us as the tester does, and steps the supply and input
+test. The residual and held readings were then made transients: each started
+from a comparator-mode operating point (which converged for every seed), left
+comparator mode at 5 us as the tester does, and stepped the supply and input
 through their conditions in 60 us windows, reading each window's end.
+
+Those transients spent about 60% of their time steps in the 5 us after
+leaving comparator mode (1245 of 2050 at 125 C). Each run now starts from a
+buffer-mode operating point of its own deck, with the detector's nodeset,
+which converged through gmin stepping for all 150 runs of the 30 seeds at tt,
+and a fallback to a transient operating point is refused. The windows are
+30 us, read at 15 and 28 us, and a window whose two readings differ by more
+than 1 uV is refused.
 
 Step control on the mode change
 -------------------------------
