@@ -42,6 +42,17 @@ def test_entry_at_the_low_rail_is_the_worst(tmp_path):
     assert values["inp_peak_ua"][0] == values["entry_peak_ua"][0]
 
 
+def test_narrow_kick_away_from_the_edges(tmp_path):
+    # A 30 uA kick fading in 3 ns, 200 ns after each mode change, where the drive
+    # sets no breakpoint: the step control must still land near its peak. The
+    # 2 ns step limit this bench once had caught the exit one 4.5% low.
+    cells = with_params(STANDIN, entry_high="1u", entry_low="1u", exit_high="2u", exit_low="2u",
+                        late="30u", fade="3n")
+    values = figures(ngspice.run(deck(cells), tmp_path))
+    assert values["entry_peak_ua"][0] == pytest.approx(30, rel=0.03)
+    assert values["exit_peak_ua"][0] == pytest.approx(30, rel=0.03)
+
+
 # runs that must fail
 
 def test_output_short_of_its_rail(tmp_path):
