@@ -31,11 +31,8 @@ Cload out 0 10p
 Rpin out pin 300
 Cpin pin 0 20p
 
-* abstol is 1e-12, not 1e-14. At 1e-14 Newton could not settle the device
-* currents on flat stretches: at ff_hot the servo's 100 us alone took 14,642
-* time points at about 27 iterations each, and the bench 23 minutes. 1e-12 A
-* is a ten-thousandth of the 11 nA that 23 uV drives into the 8.9 pF Miller
-* capacitor at tt, and it moved each edge by at most 0.4 us at the five corners.
+* abstol stays at 1e-12. At 1e-14 Newton could not settle the device currents
+* on flat stretches, and ff_hot took 23 minutes instead of 12 s.
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-12
 .save v(out) v(middle) v(driven) v(source)
 

@@ -33,15 +33,8 @@ Vcmp drivecmp 0 pwl(0 0 5u 0 5.001u {dvdd} 20u {dvdd} 20.001u 0
 Rcmp drivecmp cmp 1k
 Rmon 0 mon 1k
 
-* Step control. At reltol 1e-4, 18 of 109 runs at the five corners with step
-* limits from 18 ns to 400 ns ended in 'timestep too small', each within 3.4 us
-* of a mode change (the delayed copy of cmp switching, or fb closing), with no
-* trend in the limit; so this ran at 2 ns, 63,000 points and about 280 s at
-* each corner. At reltol 1e-5, vntol 1e-8 and abstol 1e-12 the truncation
-* error sets the steps through the mode changes and 200 ns is left for the
-* quiet stretches: about 9,000 points. All 36 runs of these settings and their
-* neighbours (limits 180 to 300 ns, vntol 1e-7 with abstol 1e-11, trtol 14)
-* finished, every peak within 2% of the 2 ns run's; trtol 28 did not.
+* Tight tolerances with a loose step limit, since at reltol 1e-4 the mode
+* changes ended in 'timestep too small' at any step limit from 18 to 400 ns.
 .option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-12
 .nodeset v(out)=1.4 v(xdut.inn)=1.4
 

@@ -314,3 +314,28 @@ stopped with "timestep too small" right after the breakpoint at 72 us, at any
 step size, while the same codes at 3 us a window ran through. The cause was
 not isolated. The drivers are now PWL sources with every edge listed, and all
 60 seeds (tt and ss_hot) and the five corners ran through.
+
+Decision bench past its time-out
+--------------------------------
+
+The decision bench at ff_hot ran 23 minutes, and past signoff's 30-minute
+time-out on a slower machine. At abstol 1e-14 Newton could not settle the
+device currents where the output does not move: the servo's 100 us alone took
+14,642 time points at about 27 iterations each, 543 s of CPU. At abstol 1e-12,
+a ten-thousandth of the 11 nA that 23 uV of overdrive drives into the Miller
+capacitor at tt, ff_hot takes 12 s of CPU and each edge's time moved by at
+most 0.4 us at the five corners (1939.03 us at ss_hot, against 1939.18).
+
+Kick bench step control
+-----------------------
+
+The kick bench ran at a 2 ns step limit, 63,000 time points and about 280 s of
+CPU a corner. At reltol 1e-4, 18 of 109 trial runs at step limits from 18 to
+400 ns ended in 'timestep too small' within 3.4 us of a mode change (the
+delayed copy of cmp switching, or fb closing), with no trend in the limit.
+At reltol 1e-5, vntol 1e-8 and abstol 1e-12 the truncation error sets the
+steps through the mode changes and a 200 ns limit serves the quiet stretches,
+about 9,000 points and 60 to 73 s. All 36 runs of these settings and their
+neighbours (limits 180 to 300 ns, vntol 1e-7 with abstol 1e-11, trtol 14)
+finished, every peak within 2% of the 2 ns run's, while trtol 28 failed 3 of
+15. The 2 ns run had also read a narrow exit kick of a stand-in 4.5% low.
