@@ -32,7 +32,7 @@ Rpin out pin 300
 Cpin pin 0 20p
 
 * abstol stays at 1e-12. At 1e-14 Newton could not settle the device currents
-* on flat stretches, and ff_hot took 23 minutes instead of 12 s.
+* on flat stretches, and ff_hot took 23 minutes where it now takes seconds.
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-12
 .save v(out) v(middle) v(driven) v(source)
 
