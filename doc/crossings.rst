@@ -258,3 +258,7 @@ half a step. Sample 27 read 131 uV, close to half a step at 27 C, where the comp
 finite-gain and common-mode terms, so either code would have met the 400 uV
 row. A production run took 183 to 242 s at ss_hot and 200 to 235 s at
 ff_cold, with eight simulations sharing the machine.
+
+Those runs had the sweep inside the production bench. It has since moved to
+``make sweep-compare``, which runs at tt, so ``make seeds-corners`` now prints
+the residual and held offsets alone.

@@ -145,7 +145,7 @@ Electrical characteristics
 Every figure below is the worst over the five corners (tt, ss_cold and
 ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -40 and 125 C, with worst- or
 best-case passives), or over 30 mismatch seeds where the row says so, from
-the CI run of 2026-12-25 on commit 11b7eb3 (``.ci/run`` on a fresh clone),
+the CI run of 2026-12-26 on commit 88ecdc9 (``.ci/run`` on a fresh clone),
 which ended ``SIGNOFF PASS`` for the core and for the whole amplifier. The
 From column says what was simulated. "Extracted core" means the drawn core's
 extracted netlist with the other blocks as schematics with estimated wire
@@ -188,6 +188,13 @@ loads. The margin is the distance from the limit.
      - 8.53 %
      - ff_hot
      - 4.47 %
+     - extracted core
+   * - Small-step settling to 0.1 mV
+     - 10 mV step at 1.4 and 2.0 V, 10 pF, each edge
+     - none
+     - 0.156 us
+     - ss_cold
+     - -
      - extracted core
    * - Settled buffer error
      - input 1.4 to 2.0 V, tt
@@ -325,9 +332,9 @@ loads. The margin is the distance from the limit.
    * - Bridge kick
      - mode changes at either rail
      - at most 50 uA
-     - 18.83 uA
+     - 18.87 uA
      - ff_cold
-     - 31.17 uA
+     - 31.13 uA
      - extracted core
    * - Break-before-make gap
      - entering and leaving comparator mode
@@ -409,7 +416,9 @@ Typical curves
 
 ``make plots`` (``doc/plots.py``) draws these from its own runs in
 ``build/plots``, named in each caption. They ran on 2026-12-25 with the same
-circuits as the electrical table's run, and with the core extracted.
+circuits as the electrical table's run, and with the core extracted. The step
+curve was drawn again on 2026-12-26 from its own run at tt, once the step bench
+printed each edge's settling.
 
 .. figure:: plot_loop_gain.png
 
@@ -442,7 +451,10 @@ circuits as the electrical table's run, and with the core extracted.
 
 .. figure:: plot_step.png
 
-   Response to a 10 mV input step at 1.4 V and 2.0 V at tt.
+   Response to a 10 mV input step at 1.4 V and 2.0 V at tt. The output
+   overshoots to about 10.05 mV, dips to about 9.7 mV and is within 0.1 mV of
+   its final value 0.111 to 0.115 us after each edge. The shaded bands are
+   0.1 mV about each final value, and the inset shows the rising edge.
 
 Layout
 ------

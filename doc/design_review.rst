@@ -4,7 +4,7 @@ Design review
 The plan's review (R1 to R10) worked concrete cases through the plan before
 any design work, and a second reading of the plan added two more (S1 and S2).
 Each finding below has the test or run that covers it and its result on the
-present design. Figures marked CI are from the CI run of 2026-12-25 that the
+present design. Figures marked CI are from the CI run of 2026-12-26 that the
 README's results name, with the core drawn and extracted and the other blocks
 as schematics.
 
@@ -73,9 +73,12 @@ as schematics.
        decision leaves up to 1.8 mV.
      - breaks residual_27c on the tester
      - Six decisions, each waiting 3 ms (``trim/procedure.py``).
-     - ``production`` bench prints the chosen code beside the best code of a
-       64-code sweep. CI: the chosen code was the best for all 30 seeds, residual at
-       most 131 uV, held at most 0.298 mV. The wait is checked by the ``decision`` bench (S1).
+     - ``make sweep-compare`` (``trim/compare.py``) runs the production
+       search and a buffer-mode sweep of all 64 codes for the 30 seeds at tt,
+       outside CI. Its run of 2026-12-26, with the trim bench's binary-order
+       sweep, read the chosen code equal to the best code for 30 of 30 seeds.
+       CI: residual at most 131 uV, held at most 0.298 mV. The wait is
+       checked by the ``decision`` bench (S1).
        ``make timed`` runs the whole search as one transient at the
        procedure's timing, seeds 1 to 3 at tt. On 2026-12-25 it chose the
        settled search's code for all three (32, 31, 31), each the sweep's best,
@@ -96,7 +99,7 @@ as schematics.
      - Break-before-make enables in ``testnet``, with no feedback loop.
      - ``testnet`` block bench at five corners (row ``break_before_make``),
        and since C1 the ``kick`` bench on the whole amplifier (row
-       ``bridge_kick``). CI: gap at least 106.8 ns, kick at most 18.8 uA, both
+       ``bridge_kick``). CI: gap at least 106.8 ns, kick at most 18.9 uA, both
        at ff_cold.
    * - R9
      - An extracted core renumbers and splits devices, so a model that reads
@@ -112,9 +115,8 @@ as schematics.
      - can fail CI
      - Successive approximation in production, one transient through all
        codes for trim and supply, and each bench's wall time recorded.
-     - The README lists each bench's wall time at tt. CI: 57 minutes on eight
-       cores, over the 30-minute aim, with the decision bench at ff_hot alone
-       running 23 minutes. Listed in ``signoff/pending``.
+     - The README lists each bench's CPU and wall time per run at tt. CI: 15.1
+       minutes on eight cores and 109.7 minutes of CPU (D1).
    * - S1
      - With the threshold halfway between codes, a decision can come with an
        overdrive near zero, and from the opposite rail the output needs more
@@ -165,7 +167,7 @@ above, with the core drawn and extracted.
        from 290 fF to 600 fF to keep the entry gap.
      - ``kick`` bench on the whole amplifier, codes 63 and 0, inputs 1.4 and
        2.0 V, every mode change (row ``bridge_kick``, at most 50 uA, five
-       corners). CI: at most 18.8 uA, at ff_cold. Gap (row ``break_before_make``) CI:
+       corners). CI: at most 18.9 uA, at ff_cold. Gap (row ``break_before_make``) CI:
        at least 106.8 ns, at ff_cold.
    * - C2
      - The correction is code times Iu/gm1, which grows with temperature,
@@ -207,3 +209,82 @@ above, with the core drawn and extracted.
      - Each input level has its own measure names.
      - ``openloop`` deck, five corners (rows ``dc_gain``, ``ugf``,
        ``phase_margin``).
+
+Review of the landed specification
+----------------------------------
+
+With both configurations signed off, the landed project was run again from a
+fresh clone with an empty HOME, and its netlists, benches and curves were read
+once more. D1 and D2 are about CI's cost, D3 to D5 about what the logs and the
+datasheet show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - D1
+     - The fresh-clone CI ended SIGNOFF FAIL. The decision bench at ff_hot
+       (9.9 ms of transient at reltol 1e-6) passed signoff's 30-minute
+       time-out, and the whole run took 100 minutes and 10.3 hours of CPU, so
+       it could never finish on two cores within CI's 120 minutes.
+     - main fails CI on a slower machine
+     - Each costly bench found where its time went and was cut with its
+       row's meaning kept. The decision bench runs at abstol 1e-12 (ff_hot
+       from 23 minutes to 12 s of CPU). The trim bench steps its codes in Gray
+       order at 2 us a code with chgtol at 1 pC (71 to 21 s of ngspice CPU at
+       tt). Production starts its held and residual transients from a
+       buffer-mode operating point with 30 us windows (about 200 to 46 s a
+       seed). The kick bench runs at reltol 1e-5 with a 200 ns step limit in
+       place of 2 ns (276 to 64 s at tt). Each figure moved by less than its
+       noise (doc/failures.rst gives each case).
+     - ``time bash .ci/run`` on a fresh clone, and each bench's CPU per run in
+       the README. CI run of 2026-12-26 on a fresh clone of 88ecdc9: both
+       configurations SIGNOFF PASS in 15.1 minutes on eight cores and 109.7
+       minutes of CPU, with every row's figure within a few uV or 1% of the
+       run before.
+   * - D2
+     - Production spent about a third of each seed on a buffer-mode sweep of
+       all 64 codes that only compared the search's code with the best one. It
+       fed no row and repeated the trim bench's sweep of the same seeds.
+     - about 1.2 of the 10.3 CPU hours
+     - The comparison left CI for ``make sweep-compare``, which runs once and
+       is recorded under R6.
+     - R6: chosen equal to best for 30 of 30 seeds. Production's CPU is now
+       about 46 s a seed at tt.
+   * - D3
+     - Many runs warn "V(i1,c) voltage is greater than specified by vmax" for
+       the rppd resistors whose body sits at vss (``xstage2.xrz``,
+       ``xbias.xrb``).
+     - a warning on every run hides the next real one
+     - None needed. The kit's r3_cmc card leaves ``vmax`` at the model's
+       default of 9.9e9 V, so only Newton iterates far from any solution trip
+       it, and ngspice discards those. The body at vss is how the kit's own
+       symbol ties rppd.
+     - A one-resistor probe deck (warning only with its ends at 1e10 V) and
+       the testnet bench's log at tt, where all 84 warnings come before gmin
+       stepping starts. Written in doc/failures.rst.
+   * - D4
+     - ``model/trim.py`` had the name of the ``trim/`` folder, so the model's
+       scripts dropped their own folder from ``sys.path`` to import the
+       tester's procedure.
+     - a trap for the next change
+     - The module is now ``model/residue.py``, and the scripts put the
+       project's root first on the path like every other script.
+     - ``tests/test_model.py`` (29 tests) and the ``model`` bench in CI.
+   * - D5
+     - The 10 mV step at tt rises to about 10.05 mV, dips to about 9.7 mV and
+       settles at 10.15 mV, which the overshoot figure (0.009%) does not show.
+     - the datasheet hides the settling
+     - The step bench prints each edge's time to settle within 0.1 mV of its
+       final value (``settle_up_low_us`` and so on, no row) and the drift of
+       the final value over its last 0.5 us. The step curve shades the band
+       and marks each edge's settling, with the rising edge drawn large.
+     - ``tests/test_measure.py`` (settling of a known exponential in both
+       directions, a late exit from the band, a window that ends outside it).
+       At tt the four edges settle within 0.111 to 0.115 us (run
+       build/plots/step of 2026-12-26). CI: at most 0.156 us, at ss_cold.

@@ -25,8 +25,8 @@ on a square law fitted locally to the kit's devices (`sizing/fit.py`).
 
 ## Results
 
-These figures come from the CI run of 2026-12-25, `.ci/run` on a fresh clone
-of commit 11b7eb3 with an empty HOME. It took 57 minutes on eight cores. The
+These figures come from the CI run of 2026-12-26, `.ci/run` on a fresh clone
+of commit 88ecdc9 with an empty HOME. It took 15 minutes on eight cores. The
 core is drawn and extracted in both configurations, and the other blocks are
 schematics with their estimated wire loads; the Source column says which.
 `signoff/core.toml` ended `SIGNOFF PASS` and `signoff/majtrim.toml` ended
@@ -50,7 +50,7 @@ The whole amplifier (`signoff/majtrim.toml`):
 | Phase margin of the loop gain with 10 pF (extracted core) | at least 55 | 58.338 | deg | ff_hot | 58.338 | 70.094 | met | extracted core, other blocks schematic |
 | Trim range from mid-scale, the smaller of the two directions | at least 6 | 7.4199 | mV | ff_cold | 7.4199 | 10.157 | met | extracted core, other blocks schematic |
 | Largest offset step between adjacent trim codes | at most 0.4 | 0.32847 | mV | ss_hot | 0.2399 | 0.32847 | met | extracted core, other blocks schematic |
-| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.31513 | mV | tt sample 3 | 0.26858 | 0.31513 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.31512 | mV | tt sample 3 | 0.26854 | 0.31512 | met | extracted core, other blocks schematic |
 | Residual offset after the production trim at 27 C, over 30 mismatch seeds | at most 400 | 131.45 | uV | tt sample 11 | 0.5942 | 131.45 | met | extracted core, other blocks schematic |
 | Residual offset from -40 to 125 C and 3.0 to 3.6 V with the 27 C code held, same seeds | at most 1.5 | 0.29847 | mV | tt sample 17 | 0.017987 | 0.29847 | met | extracted core, other blocks schematic |
 | Supply current at the worst trim code | at most 400 | 211.74 | uA | tt | 211.74 | 211.74 | met | extracted core, other blocks schematic |
@@ -65,15 +65,15 @@ The whole amplifier (`signoff/majtrim.toml`):
 | Worst setup slack at the slow and fast corners | at least 0 | 38.923 | ns | tt | 38.923 | 38.923 | met | routed register |
 | Worst hold slack at the slow and fast corners | at least 0 | 0.1271 | ns | tt | 0.1271 | 0.1271 | met | routed register |
 | Router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed register |
-| Held offset from -40 to 125 C and 3.0 to 3.6 V of a part trimmed at 27 C with one pair side shifted by +6 mV and by -6 mV, a flat offset near the end of the trim range | at most 1.5 | 1.3879 | mV | ss_cold | 1.106 | 1.3879 | met | extracted core, other blocks schematic |
-| Smallest signed step between adjacent trim codes in the DAC's direction; 1 uV, above ngspice's noise on the offset, stands in for a bound above zero | at least 0.001 | 0.23712 | mV | ff_cold | 0.23712 | 0.32496 | met | extracted core, other blocks schematic |
+| Held offset from -40 to 125 C and 3.0 to 3.6 V of a part trimmed at 27 C with one pair side shifted by +6 mV and by -6 mV, a flat offset near the end of the trim range | at most 1.5 | 1.3879 | mV | ss_cold | 1.1065 | 1.3879 | met | extracted core, other blocks schematic |
+| Smallest signed step between adjacent trim codes in the DAC's direction; 1 uV, above ngspice's noise on the offset, stands in for a bound above zero | at least 0.001 | 0.23711 | mV | ff_cold | 0.23711 | 0.32496 | met | extracted core, other blocks schematic |
 | Smallest signed step between adjacent trim codes in the DAC's direction, over 30 mismatch seeds | at least 0.001 | 0.23393 | mV | tt sample 10 | 0.23393 | 0.27266 | met | extracted core, other blocks schematic |
-| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.37088 | mV | ss_hot sample 3 | 0.32576 | 0.37088 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.37087 | mV | ss_hot sample 3 | 0.3257 | 0.37087 | met | extracted core, other blocks schematic |
 | Buffer error after both supplies ramp up, dvdd first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met | extracted core, other blocks schematic |
-| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1939.2 | us | ss_hot | 1434.7 | 1939.2 | met | extracted core, other blocks schematic |
+| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1939 | us | ss_hot | 1434.6 | 1939 | met | extracted core, other blocks schematic |
 | Smallest Vds minus Vdsat of the analog devices, input at 1.4 V and 2.0 V | at least 50 | 92.699 | mV | ss_cold | 92.699 | 108.59 | met | extracted core, other blocks schematic |
 | Gap between one loop switch opening and the other closing, entering and leaving comparator mode | at least 20 | 106.77 | ns | ff_cold | 106.77 | 337.09 | met | schematic |
-| Peak current in the bridge's 1 kohm source on the whole amplifier, entering and leaving comparator mode at each rail | at most 50 | 18.829 | uA | ff_cold | 8.252 | 18.829 | met | extracted core, other blocks schematic |
+| Peak current in the bridge's 1 kohm source on the whole amplifier, entering and leaving comparator mode at each rail | at most 50 | 18.865 | uA | ff_cold | 8.3295 | 18.865 | met | extracted core, other blocks schematic |
 | Change of supply current from buffer mode to monitor mode, with the tester's 1 Mohm and 20 pF on atest | at most 1 | 9.4869e-05 | % | ss_hot | 4.6944e-05 | 9.4869e-05 | met | extracted core, other blocks schematic |
 | atest in monitor mode against nbias in buffer mode, with the tester's 1 Mohm and 20 pF on atest | at most 1 | 0.46143 | % | ff_hot | 0.029147 | 0.46143 | met | extracted core, other blocks schematic |
 | Level shifters at code 32 and buffer mode while dvdd is absent, and after it leaves again | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
@@ -105,38 +105,51 @@ tt read a step of 0.546 mV with the half diode, and the model bench over two
 seeds printed a model step of 0.537 mV beside the transistors' 0.544 mV, so
 the model's step moves with the fault.
 
-The run took 57 minutes, over the 30 minutes that CI aims at, and
-`signoff/pending` says so (row ci-time). The decision bench at ff_hot alone
-ran 23 minutes.
+## Cost of CI
 
-Each bench's wall time at tt in that run, read from the file times of its run
-folder, while the tests, the other configuration and the sign-off's other
-simulations ran alongside on the eight cores.
+`time bash .ci/run` on that fresh clone reported 15.1 minutes of wall time on
+eight cores and 109.7 minutes of CPU (user 108.0, system 1.7), against CI's
+budget of 30 minutes on eight cores and 3 hours of CPU. By that count a
+two-core machine needs about an hour, which was not run here. No single
+ngspice run of CI comes near 5 minutes of CPU. The costliest command bench,
+held_edge, spends about 100 s in ten transients and two searches, and the
+costliest single deck is kick at up to 73 s. Most of the CPU goes to the
+30-seed rows (trim twice, production and model).
 
-| Bench | Figures | Wall time at tt |
-|---|---|---|
-| openloop | dc_gain_db, ugf_mhz, pm_deg | 37 s |
-| trim | range_mv, step_mv, min_step_mv | 146 s |
-| production | residual_uv, held_mv (one seed) | 184 to 206 s a seed |
-| held_edge | held_mv (two parts, pair shifted by +6 and -6 mV) | 296 s |
-| supply | idd_ua | 43 s |
-| noise | en_1khz_nv, and the spectrum for the datasheet | 7 s |
-| follow | error_mv | 15 s |
-| step | overshoot_pct | 32 s |
-| startup | error_mv | 14 s |
-| startup_reverse | error_mv | 24 s |
-| decision | time_us | 47 s, and 23 minutes at ff_hot |
-| headroom | margin_mv | 10 s |
-| testnet | gap_min_ns, inp_peak_ua | 4 s |
-| kick | inp_peak_ua | 289 s |
-| monitor | idd_change_pct, atest_error_pct | 14 s |
-| lvlshift | hold_ok, follow_ok, idd_static_ua | 4 s |
-| model | agreement_uv, model_step_mv, transistor_step_mv (one seed) | 40 s a seed |
-| loop | failures, range_mv | 49 s |
-| logic | failures, unknown_outputs | under 1 s |
-| flow | setup_slack_ns, hold_slack_ns, route_violations | 42 s |
-| core_trim (core.toml) | step_mv | 153 s |
-| rules (core.toml) | tie_violations, wide_space_violations | 4 s |
+Each bench's cost for one run, as `env time` reported it for `signoff sim` of
+that bench alone at tt on 2026-12-26, with the bench files of commit 88ecdc9,
+while other simulations shared the eight cores. CPU is user plus system time.
+The fifth column gives the costliest corner where the bench was also run at
+the other corners, and the last how many runs CI makes of it (corners, seeds
+and the planted faults' reruns).
+
+| Bench | Figures | CPU at tt | Wall at tt | Costliest corner | Runs in CI |
+|---|---|---|---|---|---|
+| openloop | dc_gain_db, ugf_mhz, pm_deg | 20 s | 20 s | | 10 |
+| trim | range_mv, step_mv, min_step_mv, settle_uv | 29 s | 28 s | 32 s at ff_hot | 70 |
+| production | residual_uv, held_mv (one seed) | 46 s a seed | 47 s | | 30 |
+| held_edge | held_mv (two parts, pair shifted by +6 and -6 mV) | 101 s | 101 s | 101 s at tt | 5 |
+| supply | idd_ua | 46 s | 47 s | | 1 |
+| noise | en_1khz_nv, and the spectrum for the datasheet | 13 s | 15 s | | 5 |
+| follow | error_mv | 21 s | 22 s | | 5 |
+| step | overshoot_pct, settle_*_us | 37 s | 37 s | | 5 |
+| startup | error_mv | 22 s | 22 s | | 5 |
+| startup_reverse | error_mv | 33 s | 33 s | | 5 |
+| decision | time_us | 14 s | 14 s | 32 s at ss_cold | 5 |
+| headroom | margin_mv | 19 s | 19 s | | 5 |
+| testnet | gap_min_ns, inp_peak_ua | 5 s | 5 s | | 5 |
+| kick | inp_peak_ua | 64 s | 64 s | 73 s at ss_cold | 5 |
+| monitor | idd_change_pct, atest_error_pct | 23 s | 23 s | | 5 |
+| lvlshift | hold_ok, follow_ok, idd_static_ua | 5 s | 4 s | | 5 |
+| model | agreement_uv, model_step_mv, transistor_step_mv (one seed) | 49 s | 48 s | | 30 |
+| loop | failures, range_mv | 57 s | 57 s | | 5 |
+| logic | failures, unknown_outputs | 2 s | 1 s | | 2 |
+| flow | setup_slack_ns, hold_slack_ns, route_violations | 57 s | 49 s | | 1 |
+| core_trim (core.toml) | step_mv | 29 s | 29 s | | 5 |
+| rules (core.toml) | tie_violations, wide_space_violations | 9 s | 9 s | | 1 |
+
+The held_edge figures at the other corners were 89 to 99 s. The pytest suite
+took 148 s of CPU on its own.
 
 ## Pins
 
@@ -218,12 +231,13 @@ before any simulation. Other targets:
 | `make layout` | draws `build/layout/core.gds` |
 | `make layout-picture` | redraws `doc/core_layout.png` from it |
 | `make timed` | the whole trim search as one transient at the procedure's timing, seeds 1 to 3 at tt |
+| `make sweep-compare` | the production search against a buffer-mode sweep of all 64 codes, over the 30 seeds at tt (about 45 minutes of CPU) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the five corners do not hold (`doc/crossings.rst`) |
 | `make seeds-corners` | the production bench over its 30 seeds at ss_hot and ff_cold (`doc/crossings.rst`) |
 | `make model-mc` | 10,000 parts through the offset model at tt, into `build/model/mc.csv` |
 | `make plots` | the datasheet's curves in `doc/`, each from runs that its caption names |
 
-The last five take minutes to an hour and are not part of `make check`.
+The last six take minutes to an hour and are not part of `make check`.
 
 | Folder | Contents |
 |---|---|
