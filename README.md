@@ -245,7 +245,7 @@ The last six take minutes to an hour and are not part of `make check`.
 | benches/ | ngspice decks, one per figure, and their post scripts |
 | sizing/ | the fit, the sizing script and their generated tables |
 | layout/ | the core's drawing script, its picture and the rule measurements |
-| trim/ | the tester's procedure, the production bench, the trim-edge bench and the timed search |
+| trim/ | the tester's procedure, the production bench, the trim-edge bench, the timed search and the sweep comparison with its configuration |
 | model/ | the offset, trim-residue and noise model, its command bench and the many-part run |
 | rtl/ | the trim register in SystemVerilog |
 | flow/ | the register's run through the stock ORFS flow, its constraints and its picture |
