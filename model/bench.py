@@ -17,15 +17,14 @@ from model import offset as model_offset  # noqa: E402
 from model import residue  # noqa: E402
 from sim import netlist, ngspice  # noqa: E402
 from sim.session import Session  # noqa: E402
-from trim import procedure  # noqa: E402
+from trim import procedure, production  # noqa: E402
 from trim.production import RESET_DRIVERS, TRIM_INPUT_V, bench_lines, netlist_files, netlist_lines  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "majtrim.toml"
 LIMITS = ROOT / "signoff" / "majtrim.limits.toml"
 AMPLIFIER_CELLS = ("bias", "core", "stage2", "testnet", "lvlshift")
 
-DETECTOR_NODESET = (".nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} "
-                    "v(xdut.xshift.hold)=0")
+DETECTOR_NODESET = production.DETECTOR_NODESET.format(supply="{vdd}")
 
 # Offsets of tens of microvolts need these, and the session's operating points
 # start from the first run's node voltages, so they converge in a few steps.

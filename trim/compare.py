@@ -14,7 +14,7 @@ from measure import MeasureError, read_figures  # noqa: E402
 from sim import ngspice  # noqa: E402
 from sim.session import Session  # noqa: E402
 from trim import procedure  # noqa: E402
-from trim.production import BENCH, TRIM_INPUT_V, Tester, netlist_lines, read_sweep, trim_sweep_body  # noqa: E402
+from trim.production import BENCH, Tester, netlist_lines, read_sweep, trim_sweep_body  # noqa: E402
 
 FIGURES = ("code_chosen", "code_expected", "code_best", "chosen_uv", "best_uv")
 SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -23,9 +23,7 @@ SAMPLE = re.compile(r"_sample_(\d+)$")
 def search():
     deck = "\n".join(["Majtrim production search", *netlist_lines(), "", BENCH, ".end", ""])
     with Session(deck, os.environ["SIGNOFF_DIR"]) as session:
-        tester = Tester(session)
-        tester.conditions(procedure.TRIM_TEMP_C, tester.supply, TRIM_INPUT_V)
-        return procedure.search(tester.decide)
+        return Tester(session).search()
 
 
 def sweep_offsets():

@@ -13,7 +13,7 @@ from measure import MeasureError, worst_magnitude  # noqa: E402
 from sim import ngspice, netlist  # noqa: E402
 from sim.session import Session  # noqa: E402
 from trim import procedure  # noqa: E402
-from trim.production import (BENCH, TRIM_INPUT_V, Tester, held_offsets, netlist_files,  # noqa: E402
+from trim.production import (BENCH, Tester, held_offsets, netlist_files,  # noqa: E402
                              netlist_lines)
 
 SHIFTS_V = (6e-3, -6e-3)
@@ -49,9 +49,7 @@ def trim_shifted(shift_v, side, label):
             if abs(seen - shift_v) > 1e-9:
                 raise ngspice.SimError(f"{device.name} holds delvto {seen} V, not {shift_v} V")
 
-        tester = Tester(session)
-        tester.conditions(procedure.TRIM_TEMP_C, tester.supply, TRIM_INPUT_V)
-        code = procedure.search(tester.decide)
+        code = Tester(session).search()
     return code, held_offsets(code, alters, label)
 
 

@@ -105,6 +105,11 @@ class Tester:
             raise ngspice.SimError("the comparator operating point only converged as a transient")
         return values["reading"][-1]
 
+    def search(self):
+        """The tester's search at 27 C with the input at the trim level."""
+        self.conditions(procedure.TRIM_TEMP_C, self.supply, TRIM_INPUT_V)
+        return procedure.search(self.decide)
+
     def decide(self, code):
         self.write(code, cmp=True)
         level = self.measure("v(tout) - 0.5*v(vdd)")
@@ -248,8 +253,7 @@ def trim_part(tester):
     clock = {}
 
     start = time.monotonic()
-    tester.conditions(procedure.TRIM_TEMP_C, tester.supply, TRIM_INPUT_V)
-    code = procedure.search(tester.decide)
+    code = tester.search()
     clock["search"] = time.monotonic() - start
 
     start = time.monotonic()
