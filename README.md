@@ -114,7 +114,9 @@ two-core machine needs about an hour, which was not run here. No single
 ngspice run of CI comes near 5 minutes of CPU. The costliest command bench,
 held_edge, spends about 100 s in ten transients and two searches, and the
 costliest single deck is kick at up to 73 s. Most of the CPU goes to the
-30-seed rows (trim twice, production and model).
+30-seed rows (trim twice, production and model). A second fresh-clone run on
+commit 8afb7be, which only shares the tester's search between the scripts,
+gave the same results table in 15.3 minutes and 111.6 minutes of CPU.
 
 Each bench's cost for one run, as `env time` reported it for `signoff sim` of
 that bench alone at tt on 2026-12-26, with the bench files of commit 88ecdc9,
