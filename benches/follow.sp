@@ -1,6 +1,6 @@
 Majtrim follow: output against input after full-range steps
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -32,6 +32,8 @@ Vcmp drivecmp 0 0
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
+Vfast drivefast 0 0
+Rfast drivefast fast 1k
 
 * The error is a fraction of a millivolt on 2 V, so the tolerances are tight.
 .option reltol=1e-4 vntol=1e-7 method=gear

@@ -1,6 +1,6 @@
 Majtrim headroom: Vds minus Vdsat of the analog devices at both ends of the input range
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -26,6 +26,7 @@ rcode1 0 code1 1k
 rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 
 .control
 * benches/headroom.py fills in the devices, found by their nets

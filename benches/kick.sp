@@ -1,6 +1,6 @@
 Majtrim bridge kick: current in the bridge's source as comparator mode is entered and left at each rail
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -32,6 +32,7 @@ Vcmp drivecmp 0 pwl(0 0 5u 0 5.001u {dvdd} 20u {dvdd} 20.001u 0
 + 95u 0 95.001u {dvdd} 110u {dvdd} 110.001u 0)
 Rcmp drivecmp cmp 1k
 Rmon 0 mon 1k
+Rfast 0 fast 1k
 
 * Tight tolerances with a loose step limit, since at reltol 1e-4 the mode
 * changes ended in 'timestep too small' at any step limit from 18 to 400 ns.

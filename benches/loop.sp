@@ -1,6 +1,6 @@
 * Majtrim loop: trim codes loaded serially through the register RTL in Icarus
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -65,6 +65,7 @@ Aoutputs [cmp_d mon_d code5_d code4_d code3_d code2_d code1_d code0_d]
 .model register_levels dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
 Rcmp cmp_a cmp 1k
 Rmon mon_a mon 1k
+Rfast 0 fast 1k
 Rcode5 code5_a code5 1k
 Rcode4 code4_a code4 1k
 Rcode3 code3_a code3 1k

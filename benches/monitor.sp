@@ -1,6 +1,6 @@
 Majtrim bias monitor: supply current and atest reading with the tester's load on atest
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -28,6 +28,7 @@ Rcode0 0 code0 1k
 Rcmp 0 cmp 1k
 Vmon drivemon 0 pwl(0 0 20u 0 20.001u {dvdd})
 Rmon drivemon mon 1k
+Rfast 0 fast 1k
 
 .option method=gear reltol=1e-4
 .nodeset v(out)=1.7 v(xdut.inn)=1.7

@@ -1,5 +1,5 @@
 Majtrim input noise at 1 kHz, unity gain into 10 pF
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 vsupply vdd 0 {vdd}
@@ -19,6 +19,7 @@ rcode1 0 code1 1k
 rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 
 * The input-referred figure includes the 1 kohm source (4.1 nV/rtHz at 27 C).
 .control

@@ -1,5 +1,5 @@
 Majtrim loop gain with a Tian probe between out and sense
-xdut vdd 0 dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bench current
@@ -22,6 +22,7 @@ rcode1 0 code1 1k
 rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 
 * probe: voltage in series from out to sense, current into out
 vprobe sense out dc 0 ac 1

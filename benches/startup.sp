@@ -1,5 +1,5 @@
 Majtrim start-up with the analog supply first and dvdd 200 us later
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * vdd ramps at once, dvdd is absent for 200 us
@@ -21,6 +21,7 @@ rcode1 0 code1 1k
 rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 
 * The supply ramp stops trapezoidal integration with 'timestep too small' at
 * some corners while the DAC's units float before the shifters settle.

@@ -1,5 +1,5 @@
 Majtrim start-up with dvdd first and the analog supply 100 us later
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * dvdd ramps at once, vdd 100 us later
@@ -21,6 +21,7 @@ rcode1 0 code1 1k
 rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 
 * The vdd ramp ended in 'timestep too small' with trapezoidal integration, and
 * with gear at default tolerances at ss_cold and ff_cold, so we run it at the

@@ -1,6 +1,6 @@
 Majtrim step: small-step overshoot at both ends of the input range
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -33,6 +33,8 @@ Vcmp drivecmp 0 0
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
+Vfast drivefast 0 0
+Rfast drivefast fast 1k
 
 * Gear overstates the ringing at coarse steps (0.4 points of overshoot
 * at 5 ns, 0.06 at 2 ns), so the step is held to 2 ns. At reltol 1e-5 the

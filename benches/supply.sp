@@ -1,5 +1,5 @@
 Majtrim supply current through all 64 trim codes in one transient
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 vsupply vdd 0 {vdd}
@@ -25,6 +25,7 @@ rcode4 drive4 code4 1k
 rcode5 drive5 code5 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 
 * From ground, Newton failed and ngspice fell back to a transient start, so
 * Newton starts at the input level.

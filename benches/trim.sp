@@ -1,6 +1,6 @@
 * Majtrim trim: buffer offset at every code
 
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
 * supplies and bias
@@ -54,6 +54,8 @@ Vcmp drivecmp 0 0
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
+Vfast drivefast 0 0
+Rfast drivefast fast 1k
 
 * Operating points of this circuit need source stepping, so one at each code
 * costs seconds. A transient through all codes settles each window to the

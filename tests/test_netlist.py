@@ -14,7 +14,7 @@ CELLS = ROOT / "cells"
 LEAVES = ["bias.sp", "stage2.sp", "testnet.sp", "lvlshift.sp", "shifter.sp", "dvdd_detect.sp", "majtrim.sp"]
 SCHEMATIC_CORE = ["core.sp", "stage1.sp", "trimdac.sp"]
 FLAT_CORE = ROOT / "tests" / "cases" / "core_flat.sp"
-TOP = "xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim\n"
+TOP = "xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim\n"
 
 
 def schematic():

@@ -143,7 +143,7 @@ def amplifier_deck(corner):
 {ngspice.header(corner)}.param dvdd=1.2
 .option rshunt=1e12
 {body}
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 vsupply vdd 0 {{vdd}}
 vlogic dvdd 0 {{dvdd}}
 ibias vdd ibias 10u
@@ -161,6 +161,7 @@ rcode1 0 code1 1k
 rcode0 0 code0 1k
 rcmp 0 cmp 1k
 rmon 0 mon 1k
+rfast 0 fast 1k
 .control
 op
 {saves}

@@ -27,7 +27,7 @@ TOP = re.compile(r"^\s*\.subckt\s+majtrim\s", re.IGNORECASE | re.MULTILINE)
 def bench_lines(supply, source, drivers, cmp):
     """The amplifier with the bridge, load, tester pins and register drivers."""
     return f"""\
-xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon majtrim
+xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 
 * supplies and bias
 Vvdd vdd 0 {supply}
@@ -47,6 +47,8 @@ Vcmp drivecmp 0 {cmp}
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
+Vfast drivefast 0 0
+Rfast drivefast fast 1k
 """
 
 

@@ -1,6 +1,6 @@
 * Behavioural stand-in for majtrim with known bridge kicks, for tests only
 
-.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon
+.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast
 + params: entry_high=12u entry_low=7u exit_high=40u exit_low=25u reach=1 fade=100n late=0 lag=200n
 
 * register inputs

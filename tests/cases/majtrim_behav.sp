@@ -1,6 +1,6 @@
 * Behavioural stand-in for majtrim, for tests only
 
-.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon
+.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast
 + params: offset=0.7m step=0.26m gbw=5meg ratio=1.398 gain=1e7
 
 * register inputs

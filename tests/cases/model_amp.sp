@@ -14,7 +14,7 @@ XMC3 mirror pcas fold_a vdd sg13_hv_pmos w=97.5u l=1u ng=10
 XMC4 o1 pcas fold_b vdd sg13_hv_pmos w=97.5u l=1u ng=10
 .ends core
 
-.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon
+.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast
 * bias
 XMB1 ibias nbias vss vss sg13_hv_nmos w=18.3u l=4u ng=10
 RB ibias nbias 10k

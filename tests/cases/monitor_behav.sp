@@ -1,6 +1,6 @@
 * Behavioural stand-in for majtrim with a known monitor error, for tests only
 
-.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon
+.subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast
 + params: idd=200u shift=-3u level=0.8 error=0.02
 
 * monitor mode moves the supply current by shift and reads nbias off by error
