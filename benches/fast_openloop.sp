@@ -1,0 +1,68 @@
+Majtrim fast range loop gain with a Tian probe, 20 pF and 10 pF at both input levels
+xdut vdd 0 dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
+.include cells/majtrim.sp
+
+* supplies and bench current
+vsupply vdd 0 {vdd}
+vlogic dvdd 0 {dvdd}
+ibias vdd ibias 10u
+
+* input through the bridge's 1 kohm, load set per case
+vsource source 0 1.4
+rsource source inp 1k
+cload out 0 20p
+
+* code 32, buffer mode, fast range
+vcode5 drive5 0 {dvdd}
+rcode5 drive5 code5 1k
+rcode4 0 code4 1k
+rcode3 0 code3 1k
+rcode2 0 code2 1k
+rcode1 0 code1 1k
+rcode0 0 code0 1k
+rcmp 0 cmp 1k
+rmon 0 mon 1k
+vfast drivefast 0 {dvdd}
+rfast drivefast fast 1k
+
+* probe: voltage in series from out to sense, current into out
+vprobe sense out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+* Each case has its own measure names, because a failed measure keeps the
+* value of an earlier one with the same name.
+set levels = ( 1.4 1.4 2.0 2.0 )
+set loads = ( 20p 10p 20p 10p )
+set cases = ( c20_low c10_low c20_high c10_high )
+foreach index 1 2 3 4
+  set case = $cases[$index]
+  alter vsource dc = $levels[$index]
+  alter cload = $loads[$index]
+
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 20 10m 1g
+  set voltage_run = $curplot
+  let va = v(out)
+  let ia = -i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 10m 1g
+  let vb = v(out)
+  let ib = -i(vprobe)
+  let h = ({$voltage_run}.va*(ib-1) - vb*{$voltage_run}.ia)/(vb*{$voltage_run}.ia - ({$voltage_run}.va+1)*(ib-1))
+  let loop = h*(1-ib)/(1+ib*h)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac ugf_{$case} when loop_db=0 fall=1
+  meas ac phase_{$case} find loop_deg at=ugf_{$case}
+  let ugf_mhz = ugf_{$case}/1e6
+  let pm = 180 + phase_{$case}
+  wrdata loop_{$case}.txt loop_db loop_deg
+  echo "load $loads[$index], input $levels[$index] V"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm"
+end
+.endc
+.end
