@@ -60,7 +60,7 @@ foreach index 1 2 3 4
   let ugf_mhz = ugf_{$case}/1e6
   let pm = 180 + phase_{$case}
   wrdata loop_{$case}.txt loop_db loop_deg
-  echo "load $loads[$index], input $levels[$index] V"
+  echo "case $case: load $loads[$index] F, input $levels[$index] V"
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm"
 end

@@ -339,3 +339,59 @@ about 9,000 points and 60 to 73 s. All 36 runs of these settings and their
 neighbours (limits 180 to 300 ns, vntol 1e-7 with abstol 1e-11, trtol 14)
 finished, every peak within 2% of the 2 ns run's, while trtol 28 failed 3 of
 15. The 2 ns run had also read a narrow exit kick of a stand-in 4.5% low.
+
+Fast range sections sized by the loop model alone
+-------------------------------------------------
+
+The first fast range had driver and sink sections of 1.4 times the first ones,
+with Cc and Rz as they are. The loop model gave at least 8.6 MHz and 67 deg
+with 20 pF, but the fast_openloop bench read 14.4 MHz and 55.8 deg with 20 pF
+at tt, and 20.5 MHz and 49.5 deg with 10 pF. The model leaves out the fold
+nodes and the pair drains. Their lag is about 9 deg at the normal range's
+6.9 MHz (ff_hot), but it grows steeply above 10 MHz, where the fast range's
+UGF sits. Smaller sections were then run at ss_cold and ff_hot (extracted
+core, runs in /tmp, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added section
+     - Worst UGF (ff_hot, 20 pF)
+     - Worst PM (ss_cold, 10 pF)
+     - PM at ss_cold, 20 pF
+   * - 1.0 times (9 fingers)
+     - 8.16 MHz
+     - 36.7 deg
+     - 50.0 deg
+   * - 0.7 times
+     - 7.40 MHz
+     - 43.5 deg
+     - 52.5 deg
+   * - 0.5 times
+     - 6.85 MHz
+     - 48.2 deg
+     - 55.8 deg
+   * - 0.44 times (4 fingers, kept)
+     - 6.66 MHz
+     - 49.9 deg
+     - 58.7 deg
+
+More section lifts the UGF at the hot corners and pushes it with 10 pF at
+ss_cold (about 20 MHz) further into that lag, so no section meets both the
+8 MHz and the 55 deg rows while Cc, Rz and the core stay as they are. The
+sizing script now puts one pole near 45 MHz in the fast range's loop, which
+accounts for the normal range's measured margin at ff_hot, and takes the
+section with the best worst-case phase margin. Both rows stay on the pending
+list with their figures.
+
+Added driver switched at its source loads o1 in the normal range
+----------------------------------------------------------------
+
+With the 1.4 times section, the normal range's phase margin at ff_hot fell
+from 58.24 to 56.03 deg. The added driver is in cutoff there, but its gate
+still holds 164 fF of depletion charge on o1 (the operating point's cgg). A
+gate switch that ties the added gate to vdd in the normal range cost nothing
+there (58.31 deg), but its resistance in series with the gate cost 4 to 6 deg
+in the fast range, where the margin is shortest. The source switch was kept
+with the smaller section of 4 fingers, which costs the normal range 0.7 deg
+(57.57 deg at ff_hot).

@@ -79,6 +79,8 @@ RUNS = {run.name: run for run in [
     Run("production", "production", ("tt",), PRODUCTION_SEEDS),
     Run("noise", "noise", ("tt", "ss_hot")),
     Run("step", "step", ("tt",)),
+    Run("fast_openloop", "fast_openloop", ("tt", "ss_cold", "ff_hot")),
+    Run("fast_step", "fast_step", ("tt", "ss_hot")),
 ]}
 
 
@@ -90,6 +92,8 @@ PLOT_RUNS = {
     "held_residual": ("production",),
     "noise": ("noise",),
     "step": ("step",),
+    "fast_loop_gain": ("fast_openloop",),
+    "fast_step": ("fast_step",),
 }
 
 
@@ -109,7 +113,13 @@ def simulate(run, signoff):
     output = result.stdout + result.stderr
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"{run.name}.txt").write_text(output)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed. Such a run still drew its
+    # curves, so it counts once every row line reads met or missed and the
+    # run reached its end.
+    rows = re.findall(r"^row \S+, (\w+)", output, re.MULTILINE)
+    missed_only = (result.returncode == 1 and "missed" in rows and set(rows) <= {"met", "missed"}
+                   and "Not a sign-off." in output)
+    if result.returncode != 0 and not missed_only:
         run.error = f"signoff sim exited with {result.returncode} (see build/plots/{run.name}.txt)"
     elif "not measured" in output:
         run.error = f"a figure was not measured (see build/plots/{run.name}.txt)"
@@ -307,41 +317,80 @@ def save(figure, name, caption):
     return path
 
 
-def plot_loop_gain(runs):
-    run = check_run(runs["openloop"])
-    figure, (magnitude, phase) = new_figure(2, sharex=True)
-    for corner in run.corners:
-        folder = run.data(corner)
-        frequency, gain_db, phase_deg = read_loop(folder / "loop_low.txt")
-        ugf_mhz, pm_deg = low_input_figures(folder / "run.log")
-        ugf_hz = 1e6 * ugf_mhz
+def loop_curve(axes, frequency, gain_db, phase_deg, ugf_mhz, pm_deg, label, where, style="-", color=None):
+    """One loop-gain curve with its UGF marked, once the deck's figures are seen to sit on it."""
+    magnitude, phase = axes
+    ugf_hz = 1e6 * ugf_mhz
+    at_ugf = np.interp(math.log10(ugf_hz), np.log10(frequency), gain_db)
+    if abs(at_ugf) > 0.5:
+        raise MeasureError(f"{where}: the curve reads {at_ugf:.2f} dB at the printed UGF")
+    phase_at_ugf = np.interp(math.log10(ugf_hz), np.log10(frequency), phase_deg)
+    if abs(180 + phase_at_ugf - pm_deg) > 1:
+        raise MeasureError(f"{where}: the curve's phase margin {180 + phase_at_ugf:.1f} deg "
+                           f"differs from the printed {pm_deg:.1f} deg")
 
-        # The marker uses the deck's own figures, so check that they sit on this curve.
-        at_ugf = np.interp(math.log10(ugf_hz), np.log10(frequency), gain_db)
-        if abs(at_ugf) > 0.5:
-            raise MeasureError(f"{run.label} {corner}: the curve reads {at_ugf:.2f} dB at the printed UGF")
-        phase_at_ugf = np.interp(math.log10(ugf_hz), np.log10(frequency), phase_deg)
-        if abs(180 + phase_at_ugf - pm_deg) > 1:
-            raise MeasureError(f"{run.label} {corner}: the curve's phase margin {180 + phase_at_ugf:.1f} deg "
-                               f"differs from the printed {pm_deg:.1f} deg")
+    line, = magnitude.semilogx(frequency, gain_db, style, linewidth=1, color=color,
+                               label=f"{label}: UGF {ugf_mhz:.2f} MHz, PM {pm_deg:.1f} deg")
+    phase.semilogx(frequency, phase_deg, style, color=line.get_color(), linewidth=1)
+    magnitude.plot(ugf_hz, 0, "o", color=line.get_color(), markersize=4)
+    phase.plot(ugf_hz, phase_at_ugf, "o", color=line.get_color(), markersize=4)
+    phase.vlines(ugf_hz, -180, phase_at_ugf, color=line.get_color(), linewidth=0.8, linestyle=":")
+    return line.get_color()
 
-        line, = magnitude.semilogx(frequency, gain_db, label=f"{corner}: UGF {ugf_mhz:.2f} MHz, PM {pm_deg:.1f} deg")
-        phase.semilogx(frequency, phase_deg, color=line.get_color())
-        magnitude.plot(ugf_hz, 0, "o", color=line.get_color(), markersize=4)
-        phase.plot(ugf_hz, phase_at_ugf, "o", color=line.get_color(), markersize=4)
-        phase.vlines(ugf_hz, -180, phase_at_ugf, color=line.get_color(), linewidth=0.8, linestyle=":")
+
+def finish_loop(axes, title):
+    magnitude, phase = axes
     magnitude.axhline(0, color="gray", linewidth=0.6)
     phase.axhline(-180, color="gray", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Loop gain, unity gain into 10 pF, input at 1.4 V", fontsize=10)
+    magnitude.set_title(title, fontsize=10)
     magnitude.legend(fontsize=7)
-    for axis in (magnitude, phase):
+    for axis in axes:
         axis.grid(True, which="both", linewidth=0.3)
+
+
+def plot_loop_gain(runs):
+    run = check_run(runs["openloop"])
+    figure, axes = new_figure(2, sharex=True)
+    for corner in run.corners:
+        folder = run.data(corner)
+        ugf_mhz, pm_deg = low_input_figures(folder / "run.log")
+        loop_curve(axes, *read_loop(folder / "loop_low.txt"), ugf_mhz, pm_deg, corner, f"{run.label} {corner}")
+    finish_loop(axes, "Loop gain, unity gain into 10 pF, input at 1.4 V")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     caption = f"openloop bench, Tian probe between out and sense, corners {', '.join(run.corners)}, {source(run)}."
     return save(figure, "plot_loop_gain.png", caption), [run]
+
+
+def fast_case_figures(path, case):
+    """UGF and phase margin that the fast range's loop deck prints for one case."""
+    text = read_text(path)
+    start = text.find(f"case {case}:")
+    if start < 0:
+        raise MeasureError(f"{shown(path)} has no 'case {case}:' block")
+    end = text.find("case ", start + 1)
+    figures = read_figures(text[start:end if end > 0 else len(text)], ["ugf_mhz", "pm_deg"])
+    return single(figures, "ugf_mhz", path.name), single(figures, "pm_deg", path.name)
+
+
+def plot_fast_loop_gain(runs):
+    run = check_run(runs["fast_openloop"])
+    figure, axes = new_figure(2, sharex=True)
+    for corner in run.corners:
+        folder = run.data(corner)
+        color = None
+        for case, load, style in (("c20_low", "20 pF", "-"), ("c10_low", "10 pF", "--")):
+            ugf_mhz, pm_deg = fast_case_figures(folder / "run.log", case)
+            label = f"{corner}, {load}"
+            color = loop_curve(axes, *read_loop(folder / f"loop_{case}.txt"), ugf_mhz, pm_deg, label, f"{run.label} {corner}",
+                               style, color)
+    finish_loop(axes, "Loop gain in the fast range, 20 pF (solid) and 10 pF (dashed), input at 1.4 V")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    caption = (f"fast_openloop bench, Tian probe between out and sense, corners {', '.join(run.corners)}, "
+               f"{source(run)}.")
+    return save(figure, "plot_fast_loop_gain.png", caption), [run]
 
 
 def plot_trim_transfer(runs):
@@ -513,6 +562,46 @@ def plot_step(runs):
     return save(figure, "plot_step.png", caption), [run]
 
 
+FAST_STEP_LINE = re.compile(r"^step (up|down) to (\S+) V: within 0.1 mV after (\S+) us,", re.MULTILINE)
+FAST_EDGES_US = {"up": (0.5, 4.5), "down": (4.5, 8.5)}
+
+
+def plot_fast_step(runs):
+    run = check_run(runs["fast_step"])
+    figure, (axis,) = new_figure()
+    zoom = axis.inset_axes([0.55, 0.35, 0.4, 0.35])
+    for corner, style in zip(run.corners, ("-", "--", ":")):
+        folder = run.data(corner)
+        edges = {direction: (float(final), float(settle))
+                 for direction, final, settle in FAST_STEP_LINE.findall(read_text(folder / "post.log"))}
+        if set(edges) != {"up", "down"}:
+            raise MeasureError(f"{shown(folder / 'post.log')} gives no up and down edge")
+        wave = read_wrdata(folder / "fast_step.txt", ["time", "v(out)"])
+        time_us, out = 1e6 * wave["time"], wave["v(out)"]
+        line, = axis.plot(time_us, out, style, linewidth=1,
+                          label=f"{corner}: within 0.1 mV after {edges['up'][1]:.2f} us (up) "
+                                f"and {edges['down'][1]:.2f} us (down)")
+        final_up = edges["up"][0]
+        zoom.plot(time_us, 1e3 * (out - final_up), style, color=line.get_color(), linewidth=1)
+        zoom.axvline(FAST_EDGES_US["up"][0] + edges["up"][1], color=line.get_color(), linestyle=":", linewidth=0.8)
+
+    # the rising edge's tail against its own final value, with the 0.1 mV band
+    zoom.axhspan(-0.1, 0.1, color="gray", alpha=0.2, linewidth=0)
+    zoom.set_xlim(0.5, 1.7)
+    zoom.set_ylim(-1, 1)
+    zoom.set_ylabel("mV from final", fontsize=6)
+    zoom.tick_params(labelsize=6)
+    zoom.grid(True, linewidth=0.3)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("output (V)")
+    axis.set_title("1.4 to 2.0 V step and back in the fast range into 20 pF", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower center")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    caption = f"fast_step bench (fast_step.txt), 1 kohm source, corners {', '.join(run.corners)}, {source(run)}."
+    return save(figure, "plot_fast_step.png", caption), [run]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot-only", action="store_true", help="draw from the run folders that exist, run nothing")
@@ -533,7 +622,8 @@ def main():
     failures, notes = [], []
     drawers = {"loop_gain": plot_loop_gain, "trim_transfer": plot_trim_transfer,
                "offset_histograms": lambda runs: plot_offset_histograms(runs, notes),
-               "held_residual": plot_held_residual, "noise": plot_noise, "step": plot_step}
+               "held_residual": plot_held_residual, "noise": plot_noise, "step": plot_step,
+               "fast_loop_gain": plot_fast_loop_gain, "fast_step": plot_fast_step}
     plots = [drawers[name] for name in PLOT_RUNS if name in chosen]
     for plot in plots:
         try:

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import fit  # noqa: E402
+from sim import ngspice  # noqa: E402
 from logic_sizes import SIZES as LOGIC_SIZES  # noqa: E402
 
 # Application
@@ -90,6 +91,25 @@ RPPD_SHEET = 260.0
 RPPD_HEAD = 17.5          # ohm at each end of a 2 um wide rppd
 RZ_WIDTH = 2.0
 GM_TOLERANCE_PCT = 3.0
+
+# Fast range: added driver and sink sections for a 20 pF ADC driver, with 10 pF
+# allowed too. Cc and Rz stay as the normal range sets them.
+FAST_LOADS = (20e-12, 10e-12)
+FAST_UGF_ROW = 8e6
+FAST_PM_ROW = 55.0
+FAST_MAX_FINGERS = 18
+# The loop model leaves out the fold nodes and the pair drains. At ff_hot in the
+# normal range the openloop bench read 58.3 deg at 6.95 MHz against the model's
+# 67.0, which one pole near 45 MHz accounts for. That lag is small at the normal
+# range's UGF and about three times larger at the fast range's, so the fast
+# sections are sized with it in the loop.
+EXCESS_POLE = 2 * math.pi * 45e6
+# Source switches of the added sections, sized per uA of the section current for
+# a drop of a few mV, so that the sections run near the first ones' density
+SWITCH_WIDTH_PER_UA = {PMOS: 1.2, NMOS: 0.4}
+SWITCH_LENGTH = 0.45
+FAST_INPUT_LEVELS = (1.4, 2.0)
+DVDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 ITERATIONS = 4
 V_PMOS_UNIT = 0.3
 DAC_UNIT_VDS = 1.5
@@ -231,15 +251,19 @@ def gate_cap(device):
     return CGATE[device.model] * device.width * device.length * 1e-12
 
 
-def poles(model, devices, corner, cc):
-    """gm1, Cc at the corner, and the poles and zero above it in rad/s."""
+def poles(model, devices, corner, cc, section=0.0, load=CL):
+    """gm1, Cc at the corner, and the poles and zero above it in rad/s.
+
+    section is the added driver and sink as a fraction of the first ones,
+    which scales gm6 and the driver's gate at the same current density.
+    """
     gm1 = model.gm(devices["pair"], corner)
-    gm6 = model.gm(devices["driver"], corner)
+    gm6 = model.gm(devices["driver"], corner) * (1 + section)
     gm6_tt = model.gm(devices["driver"], "tt")
     gm3 = model.gm(devices["load"], corner)
     cc = cc * CAP_SCALE[corner]
-    c1 = gate_cap(devices["driver"]) + 0.1e-12
-    c2 = CL + 0.3e-12
+    c1 = gate_cap(devices["driver"]) * (1 + section) + 0.1e-12
+    c2 = load + 0.3e-12
     rz = RZ_FACTOR / gm6_tt * RES_SCALE[corner]
     found = {
         "p2": gm6 * cc / (c1 * c2 + cc * (c1 + c2)),
@@ -251,11 +275,13 @@ def poles(model, devices, corner, cc):
     return gm1, cc, found
 
 
-def loop(model, devices, corner, cc):
+def loop(model, devices, corner, cc, section=0.0, load=CL, excess=None):
     """Unity-gain frequency and phase margin from the poles, the zero and the mirror doublet."""
-    gm1, cc_c, found = poles(model, devices, corner, cc)
+    gm1, cc_c, found = poles(model, devices, corner, cc, section, load)
     gbw = gm1 / cc_c
     lagging = [found["p2"], found["p3"], found["mirror"], found["input"]]
+    if excess:
+        lagging.append(excess)
     leading = [found["zero"], 2 * found["mirror"]]
 
     def magnitude(w):
@@ -289,6 +315,66 @@ def compensation(model, devices):
         else:
             low = mid
     return high
+
+
+def fast_loop(model, devices, cc, added):
+    """Fast range UGF and PM at every corner and load, with this many added driver fingers."""
+    section = added / fingers(devices["driver"].width, 10)
+    return {(corner, load): loop(model, devices, corner, cc, section, load, EXCESS_POLE)[:2]
+            for corner in CORNERS for load in FAST_LOADS}
+
+
+def fast_range(model, devices, values):
+    """Added sections with the best worst-case phase margin of the fast range.
+
+    More fingers lift the UGF with 20 pF at the hot corners, and they also push
+    it with 10 pF at ss_cold further into the excess lag, so the phase margin
+    falls as the UGF rises and no count may meet both rows.
+    """
+    cc = values["cc"]
+    candidates = {added: fast_loop(model, devices, cc, added) for added in range(1, FAST_MAX_FINGERS + 1)}
+    added = max(candidates, key=lambda count: min(pm for _, pm in candidates[count].values()))
+    driver_fingers = fingers(devices["driver"].width, 10)
+    section = added / driver_fingers
+    chosen = candidates[added]
+    result = {
+        "fingers": added,
+        "units": round(devices["sink_units"] * added / driver_fingers),
+        "section": section,
+        "current": devices["driver"].current * section,
+        "ugf_worst": min(ugf for ugf, _ in chosen.values()),
+        "pm_worst": min(pm for _, pm in chosen.values()),
+        "loop": chosen,
+        "candidates": {count: (min(u for u, _ in found.values()), min(p for _, p in found.values()))
+                       for count, found in candidates.items()},
+    }
+    result["idd"] = values["idd"] + result["current"]
+    return result
+
+
+def fast_bench(rundir):
+    """ngspice's fast range loop gain at the five corners, on the schematic cells."""
+    files = ["bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect",
+             "lvlshift", "majtrim"]
+    lines = (ROOT / "benches" / "fast_openloop.sp").read_text().splitlines()[1:]
+    body = "\n".join(line for line in lines
+                     if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end")
+    includes = "\n".join(f".include {ROOT / 'cells' / name}.sp" for name in files)
+    cases = [(load, level) for level in FAST_INPUT_LEVELS for load in FAST_LOADS]
+    found = {}
+    for corner in CORNERS:
+        deck = (f"Majtrim fast range loop gain\n{ngspice.header(corner)}.param dvdd={DVDD[corner]}\n"
+                f".option rshunt=1e12 abstol=1e-10\n{includes}\n{body}\n.end\n")
+        try:
+            figures = ngspice.as_dict(ngspice.run(deck, Path(rundir) / f"fast_{corner}", name="fast"))
+        except ngspice.SimError as error:
+            raise SizingError(f"fast range loop at {corner}: {error}") from error
+        ugf, pm = figures.get("ugf_mhz", []), figures.get("pm_deg", [])
+        if len(ugf) != len(cases) or len(pm) != len(cases):
+            raise SizingError(f"fast range loop at {corner} printed {ugf} MHz and {pm} deg")
+        for (load, level), u, p in zip(cases, ugf, pm):
+            found[corner, load, level] = (u * 1e6, p)
+    return found
 
 
 def figures(model, devices):
@@ -456,7 +542,7 @@ def snap(width, count):
     return round(finger * count, 2)
 
 
-def table_rows(model, devices, values):
+def table_rows(model, devices, values, fast):
     pair, ncas, pcas = devices["pair"], devices["ncascode"], devices["pcascode"]
     load, unit, driver = devices["load"], devices["unit"], devices["driver"]
     diode, dac, pmos_unit = devices["diode"], devices["dac_unit"], devices["pmos_unit"]
@@ -498,6 +584,21 @@ def table_rows(model, devices, values):
     matched("stage1", ("xmd",), diode, 10, "tracking diode, pair drain margin")
     matched("stage2", ("xm6",), driver, 10, "driver, gm6 for the second pole")
     matched("bias", ("xmp3",), devices["pcas_diode"], 10, "pcas diode, load Vsd margin")
+
+    # fast range sections, the driver's finger and the sink's unit
+    count = fingers(driver.width, 10)
+    finger = snap(driver.width, count) / count
+    row("stage2", "xm6f", PMOS, round(finger * fast["fingers"], 2), driver.length, fast["fingers"],
+        f"added driver, {fast['fingers']} fingers")
+    units("stage2", "xm7f", fast["units"], f"added sink, {fast['units']} units")
+    current_ua = fast["current"] * 1e6
+    for name, dev_model, reason in (("xs6f", PMOS, "source switch, a few mV"),
+                                    ("xs7f", NMOS, "source switch, a few mV")):
+        width = SWITCH_WIDTH_PER_UA[dev_model] * current_ua
+        count = fingers(width, 10)
+        row("stage2", name, dev_model, snap(width, count), SWITCH_LENGTH, count, reason)
+    for name in ("xh6f", "xh7f"):
+        row("stage2", name, PMOS, 1, SWITCH_LENGTH, 1, "source hold at out")
 
     # fixed by rule
     row("bias", "xmb4", NMOS, 1, 2, 1, "ncas stack, about two Vgs")
@@ -596,11 +697,34 @@ def main(argv=None):
         print(f"  {point['device']:9s} {point['corner']:8s} {point['gm_predicted_us']:10.2f} "
               f"{point['gm_ngspice_us']:11.2f} {point['error_pct']:6.2f}%")
 
+    fast = fast_range(model, devices, values)
+    print("fast range, added driver fingers: worst UGF and PM over both loads and the five corners")
+    for count, (ugf, pm) in fast["candidates"].items():
+        mark = " <- chosen" if count == fast["fingers"] else ""
+        print(f"  {count:2d} fingers: {ugf / 1e6:6.2f} MHz {pm:5.1f} deg{mark}")
+    print(f"  added sink {fast['units']} units, section {fast['section']:.3f}, idd {fast['idd'] * 1e6:.1f} uA")
+    misses = []
+    if fast["ugf_worst"] < FAST_UGF_ROW:
+        misses.append(f"UGF {fast['ugf_worst'] / 1e6:.2f} MHz against {FAST_UGF_ROW / 1e6:g}")
+    if fast["pm_worst"] < FAST_PM_ROW:
+        misses.append(f"PM {fast['pm_worst']:.1f} deg against {FAST_PM_ROW:g}")
+    if misses:
+        print("  the fast range misses by the loop model: " + ", ".join(misses))
+
     logic = [{**row, "w_um": f"{row['w_um']:g}", "l_um": f"{row['l_um']:g}"} for row in LOGIC_SIZES]
-    write_table(table_rows(model, devices, values) + logic, args.out, command)
+    write_table(table_rows(model, devices, values, fast) + logic, args.out, command)
+    measured = fast_bench(args.rundir)
     with open(args.report, "w", newline="") as handle:
         handle.write(f"# Generated by sizing/size.py, do not edit by hand. Command: {command}\n")
         handle.write("# " + " ".join(f"{key}={values[key]:.6g}" for key in sorted(values)) + "\n")
+        handle.write("# fast_loop lines: the loop model beside ngspice's fast_openloop deck on the schematic cells\n")
+        handle.write(f"# fast range: {fast['fingers']} added driver fingers, {fast['units']} added sink units, "
+                     f"idd {fast['idd'] * 1e6:.1f} uA by the model\n")
+        for (corner, load, level), (ugf, pm) in measured.items():
+            model_ugf, model_pm = fast["loop"][corner, load]
+            handle.write(f"# fast_loop corner={corner} load_pf={load * 1e12:g} input_v={level} "
+                         f"ugf_model_mhz={model_ugf / 1e6:.3f} ugf_ngspice_mhz={ugf / 1e6:.3f} "
+                         f"pm_model_deg={model_pm:.2f} pm_ngspice_deg={pm:.2f}\n")
         writer = csv.DictWriter(handle, fieldnames=list(points[0]))
         writer.writeheader()
         for point in points:
