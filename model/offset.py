@@ -34,7 +34,8 @@ AMPLIFIER_ROLES = (
      "dac_reference", "dac_mirror_in", "dac_mirror_out", "dac_diode"]
     + [f"dac_{part}{bit}" for bit in [*range(BITS), "h"] for part in ("unit", "cascode", "switch_a", "switch_b")]
     + ["bias_diode", "ptrack_sink", "ptrack_diode", "pcas_sink", "pcas_diode", "ncas_source", "ncas_stack_top",
-       "ncas_stack_bottom", "stage2_driver", "stage2_sink", "fb_switch_n", "fb_switch_p"]
+       "ncas_stack_bottom", "stage2_driver", "stage2_sink", "fast_driver", "fast_sink", "fast_driver_switch",
+       "fast_sink_switch", "fast_driver_hold", "fast_sink_hold", "fb_switch_n", "fb_switch_p"]
 )
 
 VALUE_LINE = re.compile(r"^\s*(@\S+?\[(\w+)\])\s*=\s*(\S+)\s*$")
@@ -118,7 +119,7 @@ def amplifier_nets(found, top=TOP):
         "inn": f"{top}.inn", "o1": f"{top}.o1", "nbias": f"{top}.nbias", "ncas": f"{top}.ncas",
         "pcas": f"{top}.pcas", "ptrack": f"{top}.ptrack", "tout": "tout",
         "fold_a": f"{top}.xcore.fold_a", "fold_b": f"{top}.xcore.fold_b",
-        "cmp": f"{top}.cmpv", "cmp_b": f"{top}.cmpvb",
+        "cmp": f"{top}.cmpv", "cmp_b": f"{top}.cmpvb", "fast": f"{top}.fastv", "fast_b": f"{top}.fastvb",
     }
     for bit in range(BITS):
         nets[f"c{bit}"] = f"{top}.c{bit}"
@@ -163,6 +164,15 @@ def amplifier_nets(found, top=TOP):
         cascodes = [device for device in nmos if device.gate == nets["ncas"] and steer in channel(device)]
         if cascodes:
             nets[f"unit{bit}"] = single((other_end(device, steer) for device in cascodes), f"unit node of bit {bit}")
+
+    # the fast range's switched source nodes
+    switches = [device for device in pmos if device.gate == nets["fast_b"] and SUPPLY in channel(device)]
+    if switches:
+        nets["fast_driver_source"] = single((other_end(device, SUPPLY) for device in switches),
+                                            "fast driver source")
+    switches = [device for device in nmos if device.gate == nets["fast"] and GROUND in channel(device)]
+    if switches:
+        nets["fast_sink_source"] = single((other_end(device, GROUND) for device in switches), "fast sink source")
 
     # the bias cell's ncas stack
     stack = [device for device in nmos if device.gate == nets["ncas"] and nets["ncas"] in channel(device)]
@@ -216,6 +226,12 @@ def role_rules(nets):
         # second stage
         ("stage2_driver", "pmos", "o1", ("out", "vdd")),
         ("stage2_sink", "nmos", "nbias", ("out", "vss")),
+        ("fast_driver", "pmos", "o1", ("out", "fast_driver_source")),
+        ("fast_sink", "nmos", "nbias", ("out", "fast_sink_source")),
+        ("fast_driver_switch", "pmos", "fast_b", ("fast_driver_source", "vdd")),
+        ("fast_sink_switch", "nmos", "fast", ("fast_sink_source", "vss")),
+        ("fast_driver_hold", "pmos", "fast", ("fast_driver_source", "out")),
+        ("fast_sink_hold", "pmos", "fast", ("fast_sink_source", "out")),
     ]
     known = []
     for name, polarity, gate, ends in rules:

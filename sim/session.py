@@ -9,6 +9,8 @@ from sim import ngspice
 
 REPLY_TIMEOUT_S = 600
 MAX_READS = 100000
+# at most the pipe's atomic write, so a write never blocks once select allows it
+PIPE_CHUNK = 4096
 
 
 def figures(reply, name):
@@ -55,21 +57,28 @@ class Session:
         """Run one or more commands and return what ngspice printed."""
         self.count += 1
         marker = f"session_done_{self.count}"
-        try:
-            self.process.stdin.write(f"{text}\necho {marker}\n".encode())
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise ngspice.SimError(f"ngspice stopped before '{text.splitlines()[0]}'") from None
+        pending = f"{text}\necho {marker}\n".encode()
 
-        # Read the raw pipe, because a buffered reader can hold lines that select cannot see.
+        # Read the raw pipe, because a buffered reader can hold lines that select
+        # cannot see. A long command is written in pieces while the reply is
+        # read, since ngspice stops reading once its own output pipe is full.
         received = b""
         stream = self.process.stdout.fileno()
+        sink = self.process.stdin.fileno()
         for _ in range(MAX_READS):
-            if marker.encode() + b"\n" in received:
+            if not pending and marker.encode() + b"\n" in received:
                 break
-            ready, _, _ = select.select([stream], [], [], REPLY_TIMEOUT_S)
-            if not ready:
+            ready, writable, _ = select.select([stream], [sink] if pending else [], [], REPLY_TIMEOUT_S)
+            if not ready and not writable:
                 raise ngspice.SimError(f"ngspice gave no answer in {REPLY_TIMEOUT_S} s to '{text}'")
+            if writable:
+                try:
+                    written = os.write(sink, pending[:PIPE_CHUNK])
+                except BrokenPipeError:
+                    raise ngspice.SimError(f"ngspice stopped before '{text.splitlines()[0]}'") from None
+                pending = pending[written:]
+            if not ready:
+                continue
             chunk = os.read(stream, 65536)
             if not chunk:
                 self.log.write(received.decode(errors="replace"))
