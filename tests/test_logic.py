@@ -29,7 +29,7 @@ CASES = ROOT / "tests" / "cases"
 LOOP = ROOT / "benches" / "loop.sp"
 STANDIN = ROOT / "tests" / "cases" / "majtrim_behav.sp"
 
-FINISHED = "trimreg_tb.sv:193: $finish called at 492150000 (1ps)\n"
+FINISHED = "trimreg_tb.sv:196: $finish called at 1060875000 (1ps)\n"
 
 
 def patched_rtl(folder, patch):
@@ -49,7 +49,7 @@ def run_logic(folder, rtl):
 # parsing
 
 def test_count_known_answer():
-    text = "FAIL 325 ns load: outputs 00000001, expected 00100000\nchecks = 4921\nfailures = 3\n"
+    text = "FAIL 325 ns load: outputs 000000001, expected 000100000\nchecks = 4921\nfailures = 3\n"
     assert read_count(text, "failures") == 3
     assert read_count(text, "checks") == 4921
 
@@ -95,8 +95,8 @@ def test_reset_test_fails_without_the_reset(tmp_path):
     assert result.returncode == 0, result.stderr
     unknown = read_count(result.stdout, "unknown_outputs")
     assert unknown > 0
-    # all eight outputs at each of the three checks
-    assert unknown == 24
+    # all nine outputs at each of the three checks
+    assert unknown == 27
 
 
 def test_bench_catches_a_register_shifting_the_wrong_way(tmp_path):
@@ -109,6 +109,17 @@ def test_bench_catches_a_shift_during_the_load(tmp_path):
     result = run_logic(tmp_path, patched_rtl(tmp_path, "logic_shift_during_load.patch"))
     assert result.returncode == 0, result.stderr
     assert read_count(result.stdout, "failures") > 0
+    assert read_count(result.stdout, "unknown_outputs") == 0
+
+
+def test_bench_catches_fast_stuck_low(tmp_path):
+    stuck = tmp_path / "trimreg.sv"
+    stuck.write_text(RTL.read_text().replace("assign fast = held[8];", "assign fast = 1'b0;"))
+    assert stuck.read_text() != RTL.read_text()
+    result = run_logic(tmp_path, stuck)
+    assert result.returncode == 0, result.stderr
+    assert read_count(result.stdout, "failures") > 0
+    # fast is low in the reset word, so the reset test cannot see it
     assert read_count(result.stdout, "unknown_outputs") == 0
 
 

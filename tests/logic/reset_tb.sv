@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-    localparam logic [7:0] RESET_WORD = 8'b0010_0000;
+    localparam logic [8:0] RESET_WORD = 9'b0_0010_0000;
 
     // every input starts unknown
     logic       rst_n;
@@ -13,6 +13,7 @@ module reset_tb;
     logic [5:0] code;
     logic       cmp;
     logic       mon;
+    logic       fast;
 
     trimreg dut (
         .rst_n(rst_n),
@@ -21,7 +22,8 @@ module reset_tb;
         .sle(sle),
         .code(code),
         .cmp(cmp),
-        .mon(mon)
+        .mon(mon),
+        .fast(fast)
     );
 
     int checked = 0;
@@ -29,9 +31,9 @@ module reset_tb;
 
     // An output bit counts if it is x or z, or off the reset word.
     task automatic count(input string when);
-        logic [7:0] word;
-        word = {cmp, mon, code};
-        for (int index = 7; index >= 0; index--) begin
+        logic [8:0] word;
+        word = {fast, cmp, mon, code};
+        for (int index = 8; index >= 0; index--) begin
             checked++;
             if (word[index] !== RESET_WORD[index]) begin
                 unknown++;

@@ -3,7 +3,7 @@
 
 module trimreg_tb;
 
-    localparam logic [7:0] RESET_WORD = 8'b0010_0000;
+    localparam logic [8:0] RESET_WORD = 9'b0_0010_0000;
 
     // sclk at the tester's fastest, 10 MHz. Inputs change halfway through the
     // low phase, 25 ns from either edge, as the tester drives them.
@@ -16,6 +16,7 @@ module trimreg_tb;
     logic [5:0] code;
     logic       cmp;
     logic       mon;
+    logic       fast;
 
     trimreg dut (
         .rst_n(rst_n),
@@ -24,18 +25,19 @@ module trimreg_tb;
         .sle(sle),
         .code(code),
         .cmp(cmp),
-        .mon(mon)
+        .mon(mon),
+        .fast(fast)
     );
 
     // reference model
-    logic [7:0] model_shift = RESET_WORD;
-    logic [7:0] model_held = RESET_WORD;
+    logic [8:0] model_shift = RESET_WORD;
+    logic [8:0] model_held = RESET_WORD;
 
     int checks = 0;
     int failures = 0;
 
-    function automatic logic [7:0] outputs();
-        return {cmp, mon, code};
+    function automatic logic [8:0] outputs();
+        return {fast, cmp, mon, code};
     endfunction
 
     task automatic check(input string what);
@@ -58,7 +60,7 @@ module trimreg_tb;
             if (strobe)
                 model_held = model_shift;
             else
-                model_shift = {model_shift[6:0], data};
+                model_shift = {model_shift[7:0], data};
         end
         #QUARTER;
         check(what);
@@ -66,13 +68,13 @@ module trimreg_tb;
         sclk = 1'b0;
     endtask
 
-    task automatic shift_bits(input logic [7:0] word, input int count, input string what);
-        for (int index = 7; index > 7 - count; index--)
+    task automatic shift_bits(input logic [8:0] word, input int count, input string what);
+        for (int index = 8; index > 8 - count; index--)
             cycle(word[index], 1'b0, what);
     endtask
 
-    task automatic load(input logic [7:0] word, input string what);
-        shift_bits(word, 8, what);
+    task automatic load(input logic [8:0] word, input string what);
+        shift_bits(word, 9, what);
         cycle(1'b0, 1'b1, what);
     endtask
 
@@ -101,8 +103,8 @@ module trimreg_tb;
         #QUARTER;
     endtask
 
-    logic [7:0] word;
-    logic [7:0] other;
+    logic [8:0] word;
+    logic [8:0] other;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -120,58 +122,58 @@ module trimreg_tb;
         cycle(1'b1, 1'b1, "sle with no shift after reset");
 
         // every word, back to back, in counting order
-        for (int value = 0; value < 256; value++)
-            load(value[7:0], $sformatf("word %0d in counting order", value));
+        for (int value = 0; value < 512; value++)
+            load(value[8:0], $sformatf("word %0d in counting order", value));
 
         // every word again, in an order where neighbours differ in many bits
-        for (int index = 0; index < 256; index++) begin
-            word = 8'((index * 167 + 91) % 256);
+        for (int index = 0; index < 512; index++) begin
+            word = 9'((index * 167 + 91) % 512);
             load(word, $sformatf("word %0d in mixed order", word));
         end
 
         // loads with the clock stopped between them
-        load(8'hA5, "load before a pause");
+        load(9'h0A5, "load before a pause");
         idle(5, "pause after a load");
-        load(8'h5A, "load after a pause");
+        load(9'h15A, "load after a pause");
         idle(3, "pause after a load");
 
         // sle with no shift reloads the word in the shift register
-        load(8'h3C, "load before sle with no shift");
+        load(9'h13C, "load before sle with no shift");
         cycle(1'b1, 1'b1, "sle with no shift");
         idle(1, "pause");
         cycle(1'b0, 1'b1, "sle with no shift after a pause");
 
         // sle rising during a shift loads the partial word
-        for (int count = 1; count < 8; count++) begin
-            word = 8'((count * 73 + 29) % 256);
+        for (int count = 1; count < 9; count++) begin
+            word = 9'((count * 73 + 29) % 512);
             other = ~word;
             load(word, "load before a cut shift");
             shift_bits(other, count, $sformatf("shift of %0d bits", count));
             cycle(1'b0, 1'b1, $sformatf("sle after %0d bits", count));
-            load(8'(word ^ 8'h81), "load after a partial word");
+            load(9'(word ^ 9'h101), "load after a partial word");
         end
 
         // sclk running with sle high loads the same word on every edge
-        load(8'hC3, "load before sle held high");
+        load(9'h1C3, "load before sle held high");
         for (int edge_count = 0; edge_count < 6; edge_count++)
             cycle(edge_count[0], 1'b1, "sclk running with sle high");
-        load(8'h1E, "load after sle held high");
+        load(9'h01E, "load after sle held high");
 
         // a load cut short by reset
-        load(8'hF7, "load before a cut load");
-        shift_bits(8'h08, 5, "shift before reset");
+        load(9'h1F7, "load before a cut load");
+        shift_bits(9'h108, 5, "shift before reset");
         reset_pulse("reset during a shift");
         cycle(1'b0, 1'b1, "sle after reset during a shift");
-        load(8'h6D, "load after reset during a shift");
+        load(9'h16D, "load after reset during a shift");
 
         // reset while sle is high, then the strobe continues
-        load(8'h92, "load before reset with sle high");
-        shift_bits(8'h4B, 8, "shift before reset with sle high");
+        load(9'h192, "load before reset with sle high");
+        shift_bits(9'h14B, 9, "shift before reset with sle high");
         #QUARTER;
         sle = 1'b1;
         reset_pulse("reset with sle high");
         cycle(1'b0, 1'b1, "sle continuing after reset");
-        load(8'h4B, "load after reset with sle high");
+        load(9'h14B, "load after reset with sle high");
 
         // clock edges while reset is held are ignored
         #QUARTER;
@@ -185,8 +187,8 @@ module trimreg_tb;
         rst_n = 1'b1;
         #(3 * QUARTER);
         cycle(1'b0, 1'b1, "sle after a clocked reset");
-        load(8'hFF, "load after a clocked reset");
-        load(8'h00, "load after a clocked reset");
+        load(9'h1FF, "load after a clocked reset");
+        load(9'h000, "load after a clocked reset");
 
         idle(2, "end");
         $display("checks = %0d", checks);
