@@ -16,37 +16,44 @@ Rtout tout 0 10meg
 Ctout tout 0 20p
 Ratest atest 0 10meg
 
-* Tester at 10 MHz. A load is 8 shift cycles and a strobe cycle, with sdi and
+* Tester at 10 MHz. A load is 9 shift cycles and a strobe cycle, with sdi and
 * sle moved 5 ns after the falling sclk edge, as the register's constraints
-* state, first bit first (cmp, mon, code5 to code0). Words: code 0, code 63, then code 32, 33 and 31 with cmp.
+* state, first bit first (fast, cmp, mon, code5 to code0). Words: code 0, code 63,
+* then code 32, 33 and 31 with cmp, then code 32 with fast in buffer mode.
+* Only the pins are read after the last strobe, and the run stops 250 ns after
+* it. The amplifier's recovery from comparator mode would add a tenth to the
+* run's cost.
 .param period=100n
-.param load1=16u load2=31u load3=46u load4=3.05m load5=4.06m
+.param load1=16u load2=31u load3=46u load4=3.05m load5=4.06m load6=5.061m
 
 * Reset falls at 20 ns and not at time zero, since a reset held low from the
 * start gives the RTL no falling edge to act on.
 Vreset reset 0 pwl(0 {dvdd} 20n {dvdd} 21n 0 1u 0 1.001u {dvdd})
 
-* sclk, a burst of nine edges for each load
-Vsclk1 sclk1 0 pulse(0 {dvdd} {load1+period/2} 1n 1n {period/2-1n} {period} 9)
-Vsclk2 sclk2 sclk1 pulse(0 {dvdd} {load2+period/2} 1n 1n {period/2-1n} {period} 9)
-Vsclk3 sclk3 sclk2 pulse(0 {dvdd} {load3+period/2} 1n 1n {period/2-1n} {period} 9)
-Vsclk4 sclk4 sclk3 pulse(0 {dvdd} {load4+period/2} 1n 1n {period/2-1n} {period} 9)
-Vsclk5 sclk sclk4 pulse(0 {dvdd} {load5+period/2} 1n 1n {period/2-1n} {period} 9)
+* sclk, a burst of ten edges for each load
+Vsclk1 sclk1 0 pulse(0 {dvdd} {load1+period/2} 1n 1n {period/2-1n} {period} 10)
+Vsclk2 sclk2 sclk1 pulse(0 {dvdd} {load2+period/2} 1n 1n {period/2-1n} {period} 10)
+Vsclk3 sclk3 sclk2 pulse(0 {dvdd} {load3+period/2} 1n 1n {period/2-1n} {period} 10)
+Vsclk4 sclk4 sclk3 pulse(0 {dvdd} {load4+period/2} 1n 1n {period/2-1n} {period} 10)
+Vsclk5 sclk5 sclk4 pulse(0 {dvdd} {load5+period/2} 1n 1n {period/2-1n} {period} 10)
+Vsclk6 sclk sclk5 pulse(0 {dvdd} {load6+period/2} 1n 1n {period/2-1n} {period} 10)
 
-* sle, high over the ninth cycle of each load
-Vsle1 sle1 0 pulse(0 {dvdd} {load1+8*period+period/20} 1n 1n {period-1n} {2*period} 1)
-Vsle2 sle2 sle1 pulse(0 {dvdd} {load2+8*period+period/20} 1n 1n {period-1n} {2*period} 1)
-Vsle3 sle3 sle2 pulse(0 {dvdd} {load3+8*period+period/20} 1n 1n {period-1n} {2*period} 1)
-Vsle4 sle4 sle3 pulse(0 {dvdd} {load4+8*period+period/20} 1n 1n {period-1n} {2*period} 1)
-Vsle5 sle sle4 pulse(0 {dvdd} {load5+8*period+period/20} 1n 1n {period-1n} {2*period} 1)
+* sle, high over the tenth cycle of each load
+Vsle1 sle1 0 pulse(0 {dvdd} {load1+9*period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsle2 sle2 sle1 pulse(0 {dvdd} {load2+9*period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsle3 sle3 sle2 pulse(0 {dvdd} {load3+9*period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsle4 sle4 sle3 pulse(0 {dvdd} {load4+9*period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsle5 sle5 sle4 pulse(0 {dvdd} {load5+9*period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsle6 sle sle5 pulse(0 {dvdd} {load6+9*period+period/20} 1n 1n {period-1n} {2*period} 1)
 
-* sdi, the ones of each word: 0x3F, 0xA0, 0xA1, 0x9F
-Vsdi2 sdi2 0 pulse(0 {dvdd} {load2+2*period+period/20} 1n 1n {6*period-1n} {8*period} 1)
-Vsdi3 sdi3 sdi2 pulse(0 {dvdd} {load3+period/20} 1n 1n {period-1n} {2*period} 2)
-Vsdi4 sdi4 sdi3 pulse(0 {dvdd} {load4+period/20} 1n 1n {period-1n} {2*period} 2)
-Vsdi4b sdi4b sdi4 pulse(0 {dvdd} {load4+7*period+period/20} 1n 1n {period-1n} {2*period} 1)
-Vsdi5 sdi5 sdi4b pulse(0 {dvdd} {load5+period/20} 1n 1n {period-1n} {2*period} 1)
-Vsdi5b sdi sdi5 pulse(0 {dvdd} {load5+3*period+period/20} 1n 1n {5*period-1n} {8*period} 1)
+* sdi, the ones of each word: 0x03F, 0x0A0, 0x0A1, 0x09F, 0x120
+Vsdi2 sdi2 0 pulse(0 {dvdd} {load2+3*period+period/20} 1n 1n {6*period-1n} {8*period} 1)
+Vsdi3 sdi3 sdi2 pulse(0 {dvdd} {load3+period+period/20} 1n 1n {period-1n} {2*period} 2)
+Vsdi4 sdi4 sdi3 pulse(0 {dvdd} {load4+period+period/20} 1n 1n {period-1n} {2*period} 2)
+Vsdi4b sdi4b sdi4 pulse(0 {dvdd} {load4+8*period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsdi5 sdi5 sdi4b pulse(0 {dvdd} {load5+period+period/20} 1n 1n {period-1n} {2*period} 1)
+Vsdi5b sdi5b sdi5 pulse(0 {dvdd} {load5+4*period+period/20} 1n 1n {5*period-1n} {8*period} 1)
+Vsdi6 sdi sdi5b pulse(0 {dvdd} {load6+period/20} 1n 1n {period-1n} {3*period} 2)
 
 * One threshold at dvdd/2, because an input passing through x would give the
 * register two rising sclk edges (0 to x, x to 1).
@@ -55,17 +62,17 @@ Atester [reset sclk sdi sle] [reset_d sclk_d sdi_d sle_d] tester_levels
 
 * The register, compiled into the run folder at the start of .control.
 * Port vectors run from the most significant bit.
-Aregister [reset_d sclk_d sdi_d sle_d] [cmp_d mon_d code5_d code4_d code3_d code2_d code1_d code0_d]
+Aregister [reset_d sclk_d sdi_d sle_d] [fast_d cmp_d mon_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + trimreg_rtl
 .model trimreg_rtl d_cosim simulation="ivlng" sim_args=["trimreg_loop.vvp"]
 
 * register outputs at dvdd levels with 1 ns edges, through 1 kohm
-Aoutputs [cmp_d mon_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [cmp_a mon_a code5_a code4_a code3_a code2_a code1_a code0_a] register_levels
+Aoutputs [fast_d cmp_d mon_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [fast_a cmp_a mon_a code5_a code4_a code3_a code2_a code1_a code0_a] register_levels
 .model register_levels dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
 Rcmp cmp_a cmp 1k
 Rmon mon_a mon 1k
-Rfast 0 fast 1k
+Rfast fast_a fast 1k
 Rcode5 code5_a code5 1k
 Rcode4 code4_a code4 1k
 Rcode3 code3_a code3 1k
@@ -80,12 +87,12 @@ Rcode0 code0_a code0 1k
 .nodeset v(out)=1.7 v(xdut.inn)=1.7
 
 .control
-save v(out) v(inp) v(tout) v(dvdd) v(vdd) v(cmp) v(mon) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(out) v(inp) v(tout) v(dvdd) v(vdd) v(fast) v(cmp) v(mon) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * d_cosim without its compiled file hung ngspice, so a failed compile ends the run.
 shell iverilog -g2012 -o trimreg_loop.vvp $ROOT/tests/logic/trimreg_loop.sv $ROOT/rtl/trimreg.sv
 if $shellstatus = 0
-  tran 10n 5.07m 0 1u
+  tran 10n 5.0622m 0 1u
 else
   echo "Error: the register RTL did not compile for d_cosim"
   quit 1
@@ -122,17 +129,17 @@ if down < up
 end
 let settle_uv = 1e6*maximum(abs(drift))
 
-* every pin against the word loaded: reset, 0x00, 0x3F, 0xA0, 0xA1, 0x9F
+* every pin against the word loaded: reset, 0x000, 0x03F, 0x0A0, 0x0A1, 0x09F, 0x120
 meas tran logic find v(dvdd) at=1u
-compose moments values 15u 30u 45u 3.04m 4.05m 5.06m
-compose words values 32 0 63 160 161 159
+compose moments values 15u 30u 45u 3.04m 4.05m 5.06m 5.0621m
+compose words values 32 0 63 160 161 159 288
 let word_errors = 0
 let state = 0
-while state < 6
+while state < 7
   let when = moments[state]
   let word = words[state]
-  let bit = 7
-  foreach pin cmp mon code5 code4 code3 code2 code1 code0
+  let bit = 8
+  foreach pin fast cmp mon code5 code4 code3 code2 code1 code0
     meas tran level find v($pin) at=$&when
     let expected = floor(word/2^bit) - 2*floor(word/2^(bit + 1))
     if abs(level - expected*logic) > 0.1*logic

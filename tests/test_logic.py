@@ -200,6 +200,15 @@ def test_loop_catches_a_register_shifting_the_wrong_way(tmp_path):
     assert values["failures"] >= values["word_errors"]
 
 
+def test_loop_catches_fast_stuck_low(tmp_path):
+    stuck = tmp_path / "trimreg.sv"
+    stuck.write_text(RTL.read_text().replace("assign fast = held[8];", "assign fast = 1'b0;"))
+    values = loop(tmp_path, with_params(STANDIN, offset="0.7m"), stuck)
+    # only the last word sets fast
+    assert values["word_errors"] == 1
+    assert values["failures"] == 1
+
+
 def test_loop_fails_when_the_register_does_not_compile(tmp_path):
     with pytest.raises(ngspice.SimError, match="did not compile"):
         loop(tmp_path, with_params(STANDIN, offset="0.7m"), tmp_path / "absent.sv")

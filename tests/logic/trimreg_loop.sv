@@ -3,7 +3,7 @@
 
 module trimreg_loop (
     input  logic [3:0] tester,  // rst_n, sclk, sdi, sle
-    output logic [7:0] held     // cmp, mon, code[5:0]
+    output logic [8:0] held     // fast, cmp, mon, code[5:0]
 );
 
     trimreg register (
@@ -13,7 +13,8 @@ module trimreg_loop (
         .sle(tester[0]),
         .code(held[5:0]),
         .cmp(held[7]),
-        .mon(held[6])
+        .mon(held[6]),
+        .fast(held[8])
     );
 
 endmodule
