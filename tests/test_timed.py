@@ -138,7 +138,20 @@ def test_drivers_change_only_from_their_own_edge():
     assert drivers.values["code4"] == [0.0, 0.0, 0.0, 0.0, 1.2]
     assert drivers.values["cmp"] == [0.0, 0.0, 1.2, 1.2, 1.2]
     assert drivers.values["mon"] == [0.0] * 5
+    assert drivers.values["fast"] == [0.0] * 5
     assert "alter @vcode4[pwl] = [ 0 0 1e-05 0 1.0001e-05 0 0.001015 0 0.001015001 1.2 ]" in drivers.commands()
+    assert "alter @vfast[pwl] = [ 0 0 1e-05 0 1.0001e-05 0 0.001015 0 0.001015001 0 ]" in drivers.commands()
+
+
+def test_every_load_clears_fast():
+    # fast starts high here, so only the loads can bring it down
+    schedule = timed.Schedule(count=procedure.BITS, wait=1e-3, settle=10e-6, gap=5e-6)
+    initial = dict(timed.timed_bench(1.2)[1], fast=1.2)
+    drivers = timed.Drivers(schedule, 1.2, initial)
+    for index, code in enumerate((32, 48, 40, 44, 46, 47)):
+        drivers.load(index, code, cmp=True)
+        assert drivers.values["fast"][2 * index + 2:] == [0.0] * (len(drivers.times) - 2 * index - 2)
+    assert drivers.values["fast"] == [1.2, 1.2] + [0.0] * (len(drivers.times) - 2)
 
 
 def test_a_later_load_leaves_earlier_windows_alone():
@@ -156,16 +169,19 @@ def test_a_later_load_leaves_earlier_windows_alone():
 def test_bench_drivers_become_pwl_at_the_reset_code():
     bench, initial = timed.timed_bench(1.2)
     assert initial == {"code5": 1.2, "code4": 0.0, "code3": 0.0, "code2": 0.0, "code1": 0.0, "code0": 0.0,
-                       "cmp": 0.0, "mon": 0.0}
+                       "cmp": 0.0, "mon": 0.0, "fast": 0.0}
     assert "Vcode5 drive5 0 pwl(0 1.2)" in bench
     assert "Vcmp drivecmp 0 pwl(0 0)" in bench
+    assert "Vfast drivefast 0 pwl(0 0)" in bench
     assert bench.splitlines()[0].startswith("xdut ")
     assert "Vcode5 drive5 0 {dvdd}" not in bench
 
 
-def test_bench_without_a_driver_fails():
+@pytest.mark.parametrize("driver", ["Vmon drivemon 0 0\n", "Vfast drivefast 0 0\n"])
+def test_bench_without_a_driver_fails(driver):
+    assert driver in BENCH
     with pytest.raises(MeasureError):
-        timed.timed_bench(1.2, BENCH.replace("Vmon drivemon 0 0\n", ""))
+        timed.timed_bench(1.2, BENCH.replace(driver, ""))
 
 
 def test_bench_with_a_driver_of_unknown_value_fails():

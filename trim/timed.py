@@ -22,8 +22,8 @@ from trim.production import BENCH, TRIM_INPUT_V, Tester, read_sweep, trim_sweep_
 
 DVDD_V = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 CELLS = ("bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect", "lvlshift", "majtrim")
-DRIVERS = ("code5", "code4", "code3", "code2", "code1", "code0", "cmp", "mon")
-DRIVER_LINE = re.compile(r"^V(code[0-5]|cmp|mon) (drive\w+) 0 (\S+)$", re.MULTILINE)
+DRIVERS = ("code5", "code4", "code3", "code2", "code1", "code0", "cmp", "mon", "fast")
+DRIVER_LINE = re.compile(r"^V(code[0-5]|cmp|mon|fast) (drive\w+) 0 (\S+)$", re.MULTILINE)
 TEMP_LINE = re.compile(r"^\.temp \S+$", re.MULTILINE)
 
 SETTLE_S = 20e-6
@@ -64,7 +64,7 @@ class Drivers:
 
     def load(self, index, code, cmp):
         wanted = {f"code{bit}": code >> bit & 1 for bit in range(procedure.BITS)}
-        wanted.update(cmp=int(cmp), mon=0)
+        wanted.update(cmp=int(cmp), mon=0, fast=0)
         for name, bit in wanted.items():
             for point in range(2 * index + 2, len(self.times)):
                 self.values[name][point] = self.level if bit else 0.0
