@@ -1,7 +1,7 @@
 lvlshift block bench: hold without dvdd, release, delay and follow
 
-Xdut code5 code4 code3 code2 code1 code0 cmp mon c5 c4 c3 c2 c1 c0
-+ c5b c4b c3b c2b c1b c0b cmpv cmpvb monv monvb dvdd vdd 0 lvlshift
+Xdut code5 code4 code3 code2 code1 code0 cmp mon fast c5 c4 c3 c2 c1 c0
++ c5b c4b c3b c2b c1b c0b cmpv cmpvb monv monvb fastv fastvb dvdd vdd 0 lvlshift
 
 * vdd first, dvdd held off for 200 us, then up and down again
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -20,8 +20,9 @@ Rcode1 low_source code1 1k
 Rcode0 low_source code0 1k
 Rcmp low_source cmp 1k
 Rmon low_source mon 1k
+Rfast low_source fast 1k
 
-* DAC switch gates and testnet inputs
+* DAC switch gates, testnet inputs and the fast range's switch gates
 C5 c5 0 0.2p
 C4 c4 0 0.2p
 C3 c3 0 0.2p
@@ -38,13 +39,15 @@ Ccmpv cmpv 0 0.2p
 Ccmpvb cmpvb 0 0.2p
 Cmonv monv 0 0.2p
 Cmonvb monvb 0 0.2p
+Cfastv fastv 0 0.2p
+Cfastvb fastvb 0 0.2p
 
 .option method=gear reltol=1e-4
 
 .control
 save v(vdd) v(dvdd) v(xdut.hold) i(vdd) i(vdvdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(cmp) v(mon) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(c5b) v(c4b) v(c3b) v(c2b) v(c1b) v(c0b)
-+ v(cmpv) v(cmpvb) v(monv) v(monvb)
++ v(fast) v(cmpv) v(cmpvb) v(monv) v(monvb) v(fastv) v(fastvb)
 tran 1n 500u 0 200n
 
 meas tran supply find v(vdd) at=300u
@@ -56,15 +59,14 @@ let logic_middle = 0.5 * logic
 
 * hold without dvdd: every output at its reset rail from 10 us to 210 us
 let hold_ok = 1
-foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb
+foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb fastvb
   meas tran lowest min v($out) from=10u to=210u
   let hold_ok = hold_ok * (lowest gt top)
 end
-foreach out c5b c4 c3 c2 c1 c0 cmpv monv
+foreach out c5b c4 c3 c2 c1 c0 cmpv monv fastv
   meas tran highest max v($out) from=10u to=210u
   let hold_ok = hold_ok * (highest lt low)
 end
-echo "hold_ok = $&hold_ok"
 
 * dvdd at which the hold lets go and comes back
 meas tran release_v find v(dvdd) when v(xdut.hold)=$&middle fall=1 td=210u
@@ -79,7 +81,7 @@ foreach edge 329u 339u
     meas tran delay trig v(code$bit) val=$&logic_middle cross=1 td=$edge targ v(c{$bit}b) val=$&middle cross=1 td=$edge
     let delay_max = (delay gt delay_max) * delay + (delay le delay_max) * delay_max
   end
-  foreach mode cmp mon
+  foreach mode cmp mon fast
     meas tran delay trig v($mode) val=$&logic_middle cross=1 td=$edge targ v({$mode}v) val=$&middle cross=1 td=$edge
     let delay_max = (delay gt delay_max) * delay + (delay le delay_max) * delay_max
     meas tran delay trig v($mode) val=$&logic_middle cross=1 td=$edge targ v({$mode}vb) val=$&middle cross=1 td=$edge
@@ -92,20 +94,20 @@ echo "delay_max_ns = $&delay_max_ns"
 * follow: the other code at 339 us, reset at 349 us, the other code at 359 us
 let follow_ok = 1
 foreach at 339u 359u
-  foreach out c5b c4 c3 c2 c1 c0 cmpv monv
+  foreach out c5b c4 c3 c2 c1 c0 cmpv monv fastv
     meas tran level find v($out) at=$at
     let follow_ok = follow_ok * (level gt top)
   end
-  foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb
+  foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb fastvb
     meas tran level find v($out) at=$at
     let follow_ok = follow_ok * (level lt low)
   end
 end
-foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb
+foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb fastvb
   meas tran level find v($out) at=349u
   let follow_ok = follow_ok * (level gt top)
 end
-foreach out c5b c4 c3 c2 c1 c0 cmpv monv
+foreach out c5b c4 c3 c2 c1 c0 cmpv monv fastv
   meas tran level find v($out) at=349u
   let follow_ok = follow_ok * (level lt low)
 end
@@ -113,15 +115,19 @@ echo "follow_ok = $&follow_ok"
 
 * back at reset once dvdd has gone again
 let return_ok = 1
-foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb
+foreach out c5 c4b c3b c2b c1b c0b cmpvb monvb fastvb
   meas tran level find v($out) at=500u
   let return_ok = return_ok * (level gt top)
 end
-foreach out c5b c4 c3 c2 c1 c0 cmpv monv
+foreach out c5b c4 c3 c2 c1 c0 cmpv monv fastv
   meas tran level find v($out) at=500u
   let return_ok = return_ok * (level lt low)
 end
 echo "return_ok = $&return_ok"
+
+* the hold row: dvdd absent at the start and after it leaves
+let hold_ok = hold_ok * return_ok
+echo "hold_ok = $&hold_ok"
 
 * static current from both supplies, dvdd absent and dvdd up
 meas tran vdd_absent avg i(vdd) from=100u to=200u
