@@ -94,7 +94,8 @@ the offset by about 0.27 mV at 27 C, and the step follows Id/gm of the pair
 over process and temperature. Counting from the reset code 32, the trim covers
 at least 6 mV each way at every corner.
 
-The tester trims at 27 C, with the buffer at its final input level:
+The tester trims at 27 C, with the buffer at its final input level, and
+every word it loads has fast and mon low:
 
 1. Set cmp and load code 32.
 2. For each bit from code5 down to code0: set the bit, wait 3 ms, and read
@@ -109,13 +110,40 @@ slowest decision, from either rail at a tenth of a step of overdrive (at most
 Trim register
 -------------
 
-The register holds cmp, mon and code[5:0]. The tester shifts an 8-bit word
-into sdi, first bit first (cmp, mon, code5 down to code0), on rising sclk
-edges, then raises sle over one more rising edge to copy the word to the
-outputs. While sle is high the shift register holds, so further sclk edges
-load the same word again. An edge with sle high before all 8 bits are in loads
-the partial word as it stands. rst_n clears the register to code 32 with cmp
-and mon low, at once.
+The register holds fast, cmp, mon and code[5:0]. The tester shifts a 9-bit
+word into sdi, first bit first (fast, cmp, mon, code5 down to code0), on
+rising sclk edges, then raises sle over one more rising edge to copy the word
+to the outputs. While sle is high the shift register holds, so further sclk
+edges load the same word again. An edge with sle high before all 9 bits are in
+loads the partial word as it stands. rst_n clears the register to code 32 with
+fast, cmp and mon low, at once.
+
+.. list-table:: Register word, in shift order
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Reset
+     - Function
+   * - 8
+     - fast
+     - 0
+     - selects the fast range
+   * - 7
+     - cmp
+     - 0
+     - comparator mode
+   * - 6
+     - mon
+     - 0
+     - bias monitor mode
+   * - 5 to 0
+     - code[5:0]
+     - 32
+     - trim code, code5 first
+
+For example, the first word of the trim (code 32 with cmp) goes in as
+0 1 0 1 0 0 0 0 0, and the reset word as 0 0 0 1 0 0 0 0 0.
 
 .. list-table:: Register timing (dvdd 1.08 to 1.32 V)
    :header-rows: 1
@@ -124,6 +152,8 @@ and mon low, at once.
      - Value
    * - sclk frequency
      - at most 10 MHz
+   * - sclk edges for one load
+     - 9 with sle low, then 1 with sle high
    * - sdi and sle change
      - within 10 ns after the falling sclk edge
    * - sdi and sle stable before and after the rising sclk edge
