@@ -11,7 +11,7 @@ XCdetect detect vss cap_cmim w=5u l=5u                                         ;
 * buffers
 XMfirst_n detect_b detect vss vss sg13_hv_nmos w=0.3u l=4u ng=1                ; long L limits crowbar near the threshold
 XMfirst_p detect_b detect vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1                ; long L limits crowbar near the threshold
-XMhold_n hold detect_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1                  ; eight hold gates
-XMhold_p hold detect_b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1                   ; eight hold gates
+XMhold_n hold detect_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1                  ; nine hold gates
+XMhold_p hold detect_b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1                   ; nine hold gates
 
 .ends dvdd_detect
