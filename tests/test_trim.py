@@ -226,14 +226,31 @@ def test_production_trims_to_the_nearest_code(tmp_path, low, side):
     offset = boundary(low) + side * 0.1 * STEP
     result = production(tmp_path, standin(offset=f"{offset:.9g}"))
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout, "code_chosen", "residual_uv", "held_mv")
+    values = figures(result.stdout, "code_chosen", "residual_uv", "held_mv", "fast_residual_uv", "fast_held_mv")
     code = nearest(offset)
     assert values["code_chosen"] == code
     assert "code_best" not in result.stdout
-    # the stand-in does not drift, so the residual holds everywhere
+    # the stand-in does not drift, so the residual holds everywhere and in both ranges
     residual = abs(offset + (code - 31.5) * STEP)
     assert values["residual_uv"] == pytest.approx(1e6 * residual, abs=1.0)
     assert values["held_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+    assert values["fast_residual_uv"] == pytest.approx(1e6 * residual, abs=1.0)
+    assert values["fast_held_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+
+
+def test_production_reads_the_fast_range_with_the_normal_code(tmp_path):
+    offset = boundary(40) + 0.3 * STEP
+    result = production(tmp_path, standin(offset=f"{offset:.9g}", fast_offset="-90u"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout, "code_chosen", "residual_uv", "held_mv", "fast_residual_uv", "fast_held_mv")
+    code = nearest(offset)
+    assert values["code_chosen"] == code
+    residual = offset + (code - 31.5) * STEP
+    assert values["residual_uv"] == pytest.approx(1e6 * abs(residual), abs=1.0)
+    assert values["held_mv"] == pytest.approx(1e3 * abs(residual), abs=1e-3)
+    assert values["fast_residual_uv"] == pytest.approx(1e6 * abs(residual - 90e-6), abs=1.0)
+    assert values["fast_held_mv"] == pytest.approx(1e3 * abs(residual - 90e-6), abs=1e-3)
+    assert len(re.findall(r"^settling at .* in the fast range: ", result.stdout, flags=re.MULTILINE)) == 13
 
 
 def test_production_refuses_an_unsettled_window(tmp_path):
@@ -242,6 +259,15 @@ def test_production_refuses_an_unsettled_window(tmp_path):
     assert result.returncode != 0
     assert "has not settled" in result.stderr
     assert "residual_uv" not in result.stdout
+
+
+def test_production_refuses_an_unsettled_fast_window(tmp_path):
+    # a 5 us lag after the range change is still moving 8 us into the first fast window
+    result = production(tmp_path, standin(offset="0.05m", fast_offset="100u", fast_tau="5u"))
+    assert result.returncode != 0
+    assert "in the fast range moved" in result.stderr
+    assert "has not settled" in result.stderr
+    assert "fast_residual_uv" not in result.stdout
 
 
 def test_production_fails_on_a_broken_netlist(tmp_path):

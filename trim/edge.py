@@ -50,7 +50,8 @@ def trim_shifted(shift_v, side, label):
                 raise ngspice.SimError(f"{device.name} holds delvto {seen} V, not {shift_v} V")
 
         code = Tester(session).search()
-    return code, held_offsets(code, alters, label)
+    held, _ = held_offsets(code, alters, label)
+    return code, held
 
 
 def main():

@@ -24,7 +24,7 @@ HELD_SUPPLIES_V = (3.0, 3.6)
 TOP = re.compile(r"^\s*\.subckt\s+majtrim\s", re.IGNORECASE | re.MULTILINE)
 
 
-def bench_lines(supply, source, drivers, cmp):
+def bench_lines(supply, source, drivers, cmp, fast=0):
     """The amplifier with the bridge, load, tester pins and register drivers."""
     return f"""\
 xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
@@ -47,7 +47,7 @@ Vcmp drivecmp 0 {cmp}
 Rcmp drivecmp cmp 1k
 Vmon drivemon 0 0
 Rmon drivemon mon 1k
-Vfast drivefast 0 0
+Vfast drivefast 0 {fast}
 Rfast drivefast fast 1k
 """
 
@@ -183,36 +183,53 @@ let offset = v(out) - v(inp)
 .endc
 """
 
-WINDOW_US = 30
-EARLY_US = 15
-LATE_US = 28
+# window length, then its early and late readings from the window's start, in us
+NORMAL_WINDOW = (30, 15, 28)
+FAST_WINDOW = (15, 8, 13)
 SETTLED_V = 1e-6
 
 
-def buffer_offsets(code, temp_c, conditions, alters=(), label="buffer"):
+def buffer_offsets(code, temp_c, conditions, alters=(), label="buffer", fast=False):
     """Buffer offsets at each (supply, input) condition with the code held.
 
     The run starts from a buffer-mode operating point at the first condition
     and steps the supply and input through the others in one transient, a
-    window each. Every window is read twice, EARLY_US and LATE_US after its
-    step, and the later reading counts once the two agree within SETTLED_V.
-    alters are ngspice commands run before the transient.
+    window each. With fast, the fast pin then rises and the conditions are read
+    again in reverse order, so the range change is the only step into the first
+    fast window. Every window is read twice and its later reading counts once
+    the two agree within SETTLED_V. alters are ngspice commands run before the
+    transient. Returns the normal and the fast range's offsets, each in the
+    order of conditions.
     """
-    supply, level, reads = [], [], []
-    for index, (supply_v, input_v) in enumerate(conditions):
-        start = index * WINDOW_US
-        supply += [f"{start}u {supply_v}", f"{start + WINDOW_US - 1}u {supply_v}"]
-        level += [f"{start}u {input_v}", f"{start + WINDOW_US - 1}u {input_v}"]
-        reads += [f"meas tran early_{index} find offset at={start + EARLY_US}u",
-                  f"meas tran offset_{index} find offset at={start + LATE_US}u",
+    windows = [(supply_v, input_v, False) for supply_v, input_v in conditions]
+    if fast:
+        windows += [(supply_v, input_v, True) for supply_v, input_v in reversed(conditions)]
+
+    # The fast pin rises in 1 ns where the supply and input ramp for 1 us,
+    # because the level shifter's flip then costs fewer time steps.
+    fast_pin = 0
+    if fast:
+        change = len(conditions) * NORMAL_WINDOW[0] - 1
+        fast_pin = f"pwl(0 0 {change}u 0 {1000 * change + 1}n {{dvdd}})"
+
+    supply, level, reads, readings = [], [], [], []
+    start = 0
+    for index, (supply_v, input_v, in_fast) in enumerate(windows):
+        length, early, late = FAST_WINDOW if in_fast else NORMAL_WINDOW
+        supply += [f"{start}u {supply_v}", f"{start + length - 1}u {supply_v}"]
+        level += [f"{start}u {input_v}", f"{start + length - 1}u {input_v}"]
+        reads += [f"meas tran early_{index} find offset at={start + early}u",
+                  f"meas tran offset_{index} find offset at={start + late}u",
                   f"let drift_{index} = offset_{index} - early_{index}",
                   f"print drift_{index}"]
+        readings.append((early, late))
+        start += length
+
     drivers = "\n".join(f"Ecode{bit} drive{bit} 0 dvdd 0 {code >> bit & 1}\nRcode{bit} drive{bit} code{bit} 1k"
                         for bit in reversed(range(procedure.BITS)))
-    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers, 0)
+    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers, 0, fast_pin)
     bench += BUFFER_CONTROL.format(nodeset=DETECTOR_NODESET.format(supply=conditions[0][0]), temp=temp_c,
-                                   alters="\n".join(alters), reads="\n".join(reads),
-                                   stop=len(conditions) * WINDOW_US)
+                                   alters="\n".join(alters), reads="\n".join(reads), stop=start)
     name = f"{label}_{temp_c}"
     deck = "\n".join([f"Majtrim buffer offsets at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
@@ -224,31 +241,35 @@ def buffer_offsets(code, temp_c, conditions, alters=(), label="buffer"):
     if not temps or any(abs(float(value) - temp_c) > 1e-6 for value in temps):
         raise MeasureError(f"buffer run at {temp_c} C ran at {temps} C")
 
-    values = []
-    for index, (supply_v, input_v) in enumerate(conditions):
+    normal, in_fast_range = [], []
+    for index, ((supply_v, input_v, in_fast), (early, late)) in enumerate(zip(windows, readings)):
+        where = f"{temp_c} C, {supply_v} V, {input_v} V{' in the fast range' if in_fast else ''}"
         found = {key: figures.get(f"{key}_{index}", []) for key in ("offset", "drift")}
         if any(len(found[key]) != 1 for key in found):
-            raise MeasureError(f"buffer run at {temp_c} C printed offset_{index} as {found['offset']} "
+            raise MeasureError(f"buffer run at {where} printed offset_{index} as {found['offset']} "
                                f"and drift_{index} as {found['drift']}")
         offset, drift = found["offset"][0], found["drift"][0]
-        print(f"settling at {temp_c} C, {supply_v} V, {input_v} V: {1e6 * drift:+.4f} uV "
-              f"from {EARLY_US} to {LATE_US} us")
+        print(f"settling at {where}: {1e6 * drift:+.4f} uV from {early} to {late} us")
         if not abs(drift) <= SETTLED_V:
-            raise MeasureError(f"buffer offset at {temp_c} C, {supply_v} V, {input_v} V moved "
-                               f"{1e6 * drift:+.3f} uV from {EARLY_US} to {LATE_US} us, so it has not settled")
-        values.append(offset)
-    return values
+            raise MeasureError(f"buffer offset at {where} moved {1e6 * drift:+.3f} uV from {early} to {late} us, "
+                               "so it has not settled")
+        (in_fast_range if in_fast else normal).append(offset)
+    return normal, in_fast_range[::-1]
 
 
-def held_offsets(code, alters=(), label="buffer"):
-    """Offsets with the code held over temperature and supply, input at the trim level."""
-    held = []
+def held_offsets(code, alters=(), label="buffer", fast=False):
+    """Offsets with the code held over temperature and supply, input at the trim level, as buffer_offsets gives them."""
+    held, fast_held = [], []
     conditions = [(supply_v, TRIM_INPUT_V) for supply_v in HELD_SUPPLIES_V]
     for temp_c in HELD_TEMPS_C:
-        for supply_v, offset in zip(HELD_SUPPLIES_V, buffer_offsets(code, temp_c, conditions, alters, label)):
+        normal, in_fast_range = buffer_offsets(code, temp_c, conditions, alters, label, fast)
+        for supply_v, offset in zip(HELD_SUPPLIES_V, normal):
             held.append(offset)
             print(f"held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
-    return held
+        for supply_v, offset in zip(HELD_SUPPLIES_V, in_fast_range):
+            fast_held.append(offset)
+            print(f"fast held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
+    return held, fast_held
 
 
 def trim_part(tester):
@@ -260,16 +281,20 @@ def trim_part(tester):
 
     start = time.monotonic()
     conditions = [(tester.supply, input_v) for input_v in RESIDUAL_INPUTS_V]
-    residual = buffer_offsets(code, procedure.TRIM_TEMP_C, conditions)
+    residual, fast_residual = buffer_offsets(code, procedure.TRIM_TEMP_C, conditions, label="residual", fast=True)
     for input_v, offset in zip(RESIDUAL_INPUTS_V, residual):
         print(f"residual at {input_v} V: {1e6 * offset:+.2f} uV")
+    for input_v, offset in zip(RESIDUAL_INPUTS_V, fast_residual):
+        print(f"fast residual at {input_v} V: {1e6 * offset:+.2f} uV")
     clock["residual"] = time.monotonic() - start
 
     start = time.monotonic()
-    held = held_offsets(code)
+    held, fast_held = held_offsets(code, fast=True)
     clock["held"] = time.monotonic() - start
 
-    return code, worst_magnitude(residual), worst_magnitude(held), clock
+    worst = {name: worst_magnitude(values) for name, values in
+             (("residual", residual), ("held", held), ("fast_residual", fast_residual), ("fast_held", fast_held))}
+    return code, worst, clock
 
 
 def main():
@@ -279,15 +304,17 @@ def main():
         deck = "\n".join(["Majtrim production trim", *lines, "", BENCH, ".end", ""])
         with Session(deck, os.environ["SIGNOFF_DIR"]) as session:
             tester = Tester(session)
-            code, residual, held, clock = trim_part(tester)
+            code, worst, clock = trim_part(tester)
     except (ngspice.SimError, MeasureError, ValueError) as error:
         sys.exit(f"production: {error}")
 
     wall = time.monotonic() - begin
     print("wall time: " + ", ".join(f"{phase} {seconds:.2f} s" for phase, seconds in clock.items()))
     print(f"code_chosen = {code}")
-    print(f"residual_uv = {1e6 * residual:.5g}")
-    print(f"held_mv = {1e3 * held:.5g}")
+    print(f"residual_uv = {1e6 * worst['residual']:.5g}")
+    print(f"held_mv = {1e3 * worst['held']:.5g}")
+    print(f"fast_residual_uv = {1e6 * worst['fast_residual']:.5g}")
+    print(f"fast_held_mv = {1e3 * worst['fast_held']:.5g}")
     print(f"wall_s = {wall:.3g}")
 
 

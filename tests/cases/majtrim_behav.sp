@@ -1,7 +1,7 @@
 * Behavioural stand-in for majtrim, for tests only
 
 .subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast
-+ params: offset=0.7m step=0.26m gbw=5meg ratio=1.398 gain=1e7
++ params: offset=0.7m step=0.26m gbw=5meg ratio=1.398 gain=1e7 fast_offset=0 fast_tau=1u
 
 * register inputs
 Bbit5 b5 vss v = 0.5 + 0.5*tanh(50*(v(code5, vss) - 0.5*v(dvdd, vss)))
@@ -12,11 +12,17 @@ Bbit1 b1 vss v = 0.5 + 0.5*tanh(50*(v(code1, vss) - 0.5*v(dvdd, vss)))
 Bbit0 b0 vss v = 0.5 + 0.5*tanh(50*(v(code0, vss) - 0.5*v(dvdd, vss)))
 Bcmp bcmp vss v = 0.5 + 0.5*tanh(50*(v(cmp, vss) - 0.5*v(dvdd, vss)))
 Bmon bmon vss v = 0.5 + 0.5*tanh(50*(v(mon, vss) - 0.5*v(dvdd, vss)))
+Bfast bfast vss v = 0.5 + 0.5*tanh(50*(v(fast, vss) - 0.5*v(dvdd, vss)))
 
 * offset at the present code; comparator mode takes half a step off,
 * as the extra unit into fold_a does in the transistor DAC
 Bcode code vss v = 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)
-Btrim trim vss v = {offset} + (v(code) - 31.5)*{step} - 0.5*{step}*v(bcmp)
+Btrim trim vss v = {offset} + v(range) + (v(code) - 31.5)*{step} - 0.5*{step}*v(bcmp)
+
+* the fast range adds fast_offset, which settles with fast_tau after a range change
+Bchange change vss v = {fast_offset}*v(bfast)
+Rrange change range 1k
+Crange range vss {fast_tau/1k}
 
 * unity-gain loop, integrator and second pole
 * The second pole sits at ratio times the loop's crossover, which fixes the
