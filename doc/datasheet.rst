@@ -50,7 +50,7 @@ Pins
    * - atest
      - out
      - bias monitor in monitor mode, for the tester's 1 Mohm
-   * - code[5:0], cmp, mon
+   * - code[5:0], cmp, mon, fast
      - in
      - register outputs at dvdd levels, level-shifted inside
 
@@ -84,6 +84,46 @@ closes, and the feedback switch closes slowly (about 1 V/us on its gates), so
 a railed output never pulls the bridge's source. While dvdd is absent, the
 level shifters hold code 32 and buffer mode, which is also the register's
 reset word, so the analog supply may come up first.
+
+Fast range
+----------
+
+Setting fast switches a second driver and a second sink into the output
+stage, for an ADC driver's sampling capacitor of up to 20 pF. The added
+sections run at the first ones' current density, so o1 and the first stage
+stay where they are, and the trim code found in the normal range holds in the
+fast range too. The compensation (Cc and Rz) is the same in both ranges, so
+nothing in the loop is left floating when the range changes. In the normal
+range the added sections' sources are held at out, which keeps the added
+driver in cutoff and draws no current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - fast
+     - Load
+     - Use it for
+   * - normal
+     - 0
+     - 10 pF
+     - the bridge channel, and every figure of the specification
+   * - fast
+     - 1
+     - 10 to 20 pF
+     - driving an ADC's sampling capacitor, where a full-range step must
+       settle to 0.1 mV within 1 us
+
+The fast range settles the whole input range (1.4 to 2.0 V and back) into
+20 pF within 0.1 mV in about half a microsecond. Its loop, however, misses its
+own rows at some corners: with 20 pF the unity-gain frequency falls to about
+6.7 MHz at the hot corners (the row asks for 8 MHz), and with 10 pF the phase
+margin falls to about 50 degrees at ss_cold (the row asks for 55). Both are on
+the pending list. With 10 pF the normal range is the better choice.
+
+The range may be changed at any time in buffer mode. The register is loaded
+as for any other word, with cmp and mon low and the trim code unchanged. The
+tester trims in the normal range, so every word of the trim has fast low.
 
 Trim
 ----

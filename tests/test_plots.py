@@ -105,3 +105,32 @@ def test_model(tmp_path):
     path.write_text("part,untrimmed_uv,code,residual_uv\n0,1,2,abc\n")
     with pytest.raises(MeasureError):
         plots.read_model(path)
+
+
+FAST_LOG = """case c20_low: load 2E-11 F, input 1.4 V
+ugf_mhz = 9.27835
+pm_deg = 61.57
+case c10_low: load 1E-11 F, input 1.4 V
+ugf_mhz = 13.5861
+pm_deg = 64.0
+case c20_high: load 2E-11 F, input 2 V
+ugf_mhz = 9.54822
+pm_deg = 60.6
+"""
+
+
+def test_fast_case_known(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(FAST_LOG)
+    assert plots.fast_case_figures(path, "c10_low") == pytest.approx((13.5861, 64.0))
+    assert plots.fast_case_figures(path, "c20_high") == pytest.approx((9.54822, 60.6))
+
+
+def test_fast_case_missing_or_short(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(FAST_LOG)
+    with pytest.raises(MeasureError):
+        plots.fast_case_figures(path, "c10_high")
+    path.write_text(FAST_LOG.replace("pm_deg = 64.0\n", ""))
+    with pytest.raises(MeasureError):
+        plots.fast_case_figures(path, "c10_low")

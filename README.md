@@ -8,6 +8,12 @@ its offset from -40 to 125 C after a trim at production test. The trim is a
 into a comparator on a test pin, so the tester trims the amplifier alone and
 not the whole channel.
 
+The same amplifier has a second, faster range for an ADC driver's 20 pF. A
+ninth register bit, `fast`, switches an added driver and sink section into the
+output stage, and the trim code found in the normal range holds in both. The
+fast range settles a 0.6 V step into 20 pF within 1 us, but it does not meet
+its own 8 MHz and 55 degree loop rows at every corner (see Results).
+
 Every device size comes from `sizing/size.py`, which minimises a weighted
 global error over DC gain, gain-bandwidth, slew rate and untrimmed offset sigma
 on a square law fitted locally to the kit's devices (`sizing/fit.py`).
@@ -15,10 +21,10 @@ on a square law fitted locally to the kit's devices (`sizing/fit.py`).
 ```
  ibias -> bias --nbias, ncas, pcas, ptrack-----------------+
                                                           v
- inp --+----------------------------> core = stage1 + trimdac --o1--> stage2 --> out --+-- 10 pF
-       |               inn <--+            ^ code, cmp (vdd levels)                    |
+ inp --+----------------------------> core = stage1 + trimdac --o1--> stage2 --> out --+-- 10 pF (20 pF fast)
+       |               inn <--+            ^ code, cmp (vdd levels)  ^ fast            |
        |                      |            |                               sense <-----+
-       +--short--> testnet <--+--fb-- sense    lvlshift <-- code[5:0], cmp, mon (dvdd levels)
+       +--short--> testnet <--+--fb-- sense    lvlshift <-- code[5:0], cmp, mon, fast (dvdd levels)
                     | out -> tout (comparator)
                     + nbias -> atest (monitor)
 ```
