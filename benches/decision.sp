@@ -1,9 +1,9 @@
 Majtrim decision time: the open-loop amplifier from each rail to mid-supply at 23 uV of overdrive
 
-* code 32 with buffer-mode steering, bits straight from the supply
+* code 32 with buffer-mode steering in the normal range, bits straight from the supply
 xbias ibias nbias ncas pcas ptrack vdd 0 bias
 xcore inp inn o1 nbias ncas pcas ptrack vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd vdd 0 core
-xstage2 o1 out nbias vdd 0 stage2
+xstage2 o1 out nbias 0 vdd vdd 0 stage2
 
 * wire loads as at the top
 XCP1 inn 0 cparasitic c=30f

@@ -69,8 +69,15 @@ Rfast drivefast fast 1k
 * From ground, Newton failed and ngspice fell back to a transient start, so
 * Newton starts at the input level.
 .nodeset v(out)=1.7 v(xdut.inn)=1.7
+* With dvdd up the detector's node sits near ground. Newton starts it there,
+* as in the production bench, because it stalled on the detector otherwise.
+.nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
 
 .control
+* Where Newton and its stepping fail, the transient operating point with its
+* default 100 ns steps stopped on 'timestep too small' at the dvdd detector
+* for some seeds. At 10 ns steps over 20 us it finished for those seeds.
+optran 1 1 1 10n 20u 0
 save v(out) v(inp)
 tran 10n 128u 0 200n
 linearize v(out) v(inp)

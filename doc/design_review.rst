@@ -288,3 +288,80 @@ datasheet show.
        directions, a late exit from the band, a window that ends outside it).
        At tt the four edges settle within 0.111 to 0.115 us (run
        build/plots/step of 2026-12-26). CI: at most 0.156 us, at ss_cold.
+
+Review of the ADC-driver range plan
+-----------------------------------
+
+The plan for the fast range (a second driver and sink section for a 20 pF
+ADC driver, the CI budget and the drawings of stage 2 and the bias) was read
+by hand against the sizing script's loop equations before any design work.
+A1 to A5 are its findings, each with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - A1
+     - With Cc cut to 7.5 pF, gm6 at 2.3 times and Rz at exact pole
+       cancellation, the loop equations give 6.3 MHz with 20 pF at ss_hot and
+       about 45 deg at ff_hot once the model's usual excess is taken off.
+     - breaks fast_ugf and fast_phase_margin
+     - Size the fast range in the sizing script's loop model, both loads, five
+       corners, with Cc and Rz unchanged. The model gave about 1.3 times
+       sections, 8.6 MHz and 67.9 deg.
+     - ``fast_openloop`` bench at five corners, 20 and 10 pF, beside the
+       script's prediction in ``sizing/operating_points.csv``. The 1.3 times
+       sections missed in ngspice (49.5 deg with 10 pF at tt), because the
+       model leaves out a lag that grows steeply above 10 MHz. The script now
+       puts one pole near 45 MHz in the fast loop and takes the section with
+       the best worst-case margin, 4 driver fingers (0.44 times). CI: see the
+       README's results. The two rows stay unmet and on the pending list,
+       with three attempts in each row's record (doc/failures.rst).
+   * - A2
+     - A second pole above twice the UGF needs gm6 of 2.0 mS at ss_hot,
+       about 490 uA in all against 400.
+     - breaks supply_current in the fast range
+     - No such rule. The loop model with the nulling zero sets the sections.
+     - ``fast_supply``, the supply bench's second 64-code transient with fast
+       set and 20 pF: 253.1 uA at tt (run of 2026-12-26 on b8e6e98).
+   * - A3
+     - The added driver, idle with its gate on o1 and a switch in series,
+       sits in triode and puts about 0.5 pF on o1, which costs the normal
+       range about 7 deg where ff_hot has 3.3 deg left.
+     - breaks the locked phase_margin row
+     - The added driver is switched at its source and its source is held at
+       out, so idle it is in cutoff. The normal range is simulated with the
+       sections in place.
+     - ``openloop`` bench at ff_hot. With the 1.4 times section the cutoff
+       gate still held 164 fF of depletion charge on o1 and cost 2.2 deg
+       (58.24 to 56.03 deg). A gate switch cost nothing there but 4 to 6 deg
+       in the fast range, so the source switch stayed with the smaller
+       section, which costs 0.7 deg (57.57 deg, run of 2026-12-26).
+   * - A4
+     - A switched Cc section leaves a plate floating, and reconnecting it
+       after a long stay kicks the Miller node by about 0.27 V at the output.
+     - breaks range_change in the application
+     - Cc and Rz are not switched, and every switched node of the sections
+       is held by a hold device or tied by its switch.
+     - ``range_change`` bench at five corners, each change after 100 us in
+       the other range, with the rows ``range_change_settle``,
+       ``range_change_peak`` and ``range_change_held`` (the sources s6f and
+       s7f read at the end of each stay). At tt the output is back within
+       0.1 mV after at most 0.40 us, the largest excursion is 22.2 mV (on
+       the return to the normal range at 2.0 V), and both sources sit where
+       they are held. The planted fault ``fast_sink_switch_inverted`` leaves
+       s7f floating in the fast range and is caught by range_change_held.
+   * - A5
+     - The 3 hour CPU budget is not met by the benches kept, and the plan adds
+       a fast pass per production seed and more benches.
+     - CI cannot land on two cores
+     - Each bench's CPU measured once, and the fast range read in extra
+       15 us windows of the same production transients.
+     - Production's CPU rose from about 51 to 67 s a seed at tt, with every
+       normal figure unchanged on three seeds. The README's cost table gives
+       every bench's CPU and the whole run's.

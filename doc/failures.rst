@@ -350,7 +350,7 @@ at tt, and 20.5 MHz and 49.5 deg with 10 pF. The model leaves out the fold
 nodes and the pair drains. Their lag is about 9 deg at the normal range's
 6.9 MHz (ff_hot), but it grows steeply above 10 MHz, where the fast range's
 UGF sits. Smaller sections were then run at ss_cold and ff_hot (extracted
-core, runs in /tmp, not kept):
+core, the deck's figures kept in ``doc/attempts/``):
 
 .. list-table::
    :header-rows: 1
@@ -395,3 +395,15 @@ there (58.31 deg), but its resistance in series with the gate cost 4 to 6 deg
 in the fast range, where the margin is shortest. The source switch was kept
 with the smaller section of 4 fingers, which costs the normal range 0.7 deg
 (57.57 deg at ff_hot).
+
+Trim bench seed lost to the transient operating point
+-----------------------------------------------------
+
+The first CI run with the fast range's sections and the ninth shifter lost
+seed 15 of the trim bench at tt. Newton, gmin stepping and source stepping
+all failed, and then ngspice's transient operating point stopped on
+'timestep too small' at the dvdd detector's nodes. The detector's nodeset of
+the production bench moved the failure to seed 7. The trim deck now sets
+``optran 1 1 1 10n 20u 0``, steps of 10 ns over 20 us in place of the default
+100 ns over 10 us, and the transient operating point finished for both seeds,
+with their windows settled within 0.34 uV.

@@ -35,7 +35,8 @@ AMPLIFIER_ROLES = (
     + [f"dac_{part}{bit}" for bit in [*range(BITS), "h"] for part in ("unit", "cascode", "switch_a", "switch_b")]
     + ["bias_diode", "ptrack_sink", "ptrack_diode", "pcas_sink", "pcas_diode", "ncas_source", "ncas_stack_top",
        "ncas_stack_bottom", "stage2_driver", "stage2_sink", "fast_driver", "fast_sink", "fast_driver_switch",
-       "fast_sink_switch", "fast_driver_hold", "fast_sink_hold", "fb_switch_n", "fb_switch_p"]
+       "fast_sink_switch", "fast_driver_hold", "fast_sink_hold", "fast_driver_hold_n", "fast_sink_hold_n",
+       "fb_switch_n", "fb_switch_p"]
 )
 
 VALUE_LINE = re.compile(r"^\s*(@\S+?\[(\w+)\])\s*=\s*(\S+)\s*$")
@@ -232,6 +233,8 @@ def role_rules(nets):
         ("fast_sink_switch", "nmos", "fast", ("fast_sink_source", "vss")),
         ("fast_driver_hold", "pmos", "fast", ("fast_driver_source", "out")),
         ("fast_sink_hold", "pmos", "fast", ("fast_sink_source", "out")),
+        ("fast_driver_hold_n", "nmos", "fast_b", ("fast_driver_source", "out")),
+        ("fast_sink_hold_n", "nmos", "fast_b", ("fast_sink_source", "out")),
     ]
     known = []
     for name, polarity, gate, ends in rules:

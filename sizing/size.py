@@ -599,6 +599,8 @@ def table_rows(model, devices, values, fast):
         row("stage2", name, dev_model, snap(width, count), SWITCH_LENGTH, count, reason)
     for name in ("xh6f", "xh7f"):
         row("stage2", name, PMOS, 1, SWITCH_LENGTH, 1, "source hold at out")
+    for name in ("xh6fn", "xh7fn"):
+        row("stage2", name, NMOS, 1, SWITCH_LENGTH, 1, "source hold, out near vss")
 
     # fixed by rule
     row("bias", "xmb4", NMOS, 1, 2, 1, "ncas stack, about two Vgs")

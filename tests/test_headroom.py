@@ -16,7 +16,8 @@ from sim import ngspice  # noqa: E402
 from test_netlist import CELLS, FLAT_CORE, LEAVES, flat, schematic  # noqa: E402
 
 SWITCHES = {f"xdut.xcore.x2.xm{side}{bit}" for side in "ab" for bit in "012345h"}
-RANGE_SWITCHES = {f"xdut.xstage2.x{kind}{section}f" for kind in "sh" for section in "67"}
+RANGE_SWITCHES = ({f"xdut.xstage2.x{kind}{section}f" for kind in "sh" for section in "67"}
+                  | {f"xdut.xstage2.xh{section}fn" for section in "67"})
 SECTIONS = {"xdut.xstage2.xm6f", "xdut.xstage2.xm7f"}
 
 
@@ -34,7 +35,7 @@ def test_flat_core_leaves_out_switches_and_dummies():
     found = flat()
     kept = headroom.analog_devices(found)
     dropped = [device for device in found if device.name.startswith(headroom.ANALOG) and device not in kept]
-    assert len(dropped) == 14 + 2 + 4
+    assert len(dropped) == 14 + 2 + 6
     assert sum(device.drain == device.gate == device.source == "0" for device in dropped) == 2
     assert not any(device.name.startswith("xdut.xshift.") for device in kept)
 

@@ -16,7 +16,7 @@ Eerror o1 vss value = {v(inp, vss) - v(inn, vss) + offset}
 
 * Integrator of gm over cc with a leak to mid-supply for a finite gain. The
 * clamp stops it low above vss and high below vdd.
-.subckt stage2 o1 out nbias vdd vss
+.subckt stage2 o1 out nbias fastv fastvb vdd vss
 + params: gm=0.4m cc=10p gain=1e7 low=0 high=0
 Gcharge vss state value = {gm*(v(o1, vss) - (v(state, vss) - 0.5*v(vdd, vss))/gain)}
 Cstate state vss {cc}

@@ -167,12 +167,13 @@ took 148 s of CPU on its own.
 | dvdd | supply | 1.2 V logic supply of the trim register |
 | ibias | in | 10 uA bias current from vdd |
 | inp | in | input, 1.4 to 2.0 V |
-| out | out | output, 10 pF load |
+| out | out | output, 10 pF load (10 to 20 pF in the fast range) |
 | sense | in | feedback sense, tied to out at the load |
 | tout | out | comparator output in comparator mode |
 | atest | out | analog test line (bias monitor) |
 | code5 to code0 | in | trim code at dvdd levels, reset 32 |
 | cmp, mon | in | comparator and monitor modes at dvdd levels, reset 0 |
+| fast | in | fast range at dvdd levels, reset 0 |
 
 | cmp | mon | Mode |
 |---|---|---|
@@ -180,12 +181,17 @@ took 148 s of CPU on its own.
 | 1 | 0 | comparator for trim: loop open, inn shorted to inp, tout follows out |
 | 0 | 1 | bias monitor on atest |
 
+fast selects the output stage's range in any of these modes: 0 is the normal
+range for 10 pF, 1 adds a driver and sink section for up to 20 pF. The trim
+is taken with fast low and holds in both ranges.
+
 ## Trim
 
-The tester runs `trim/procedure.py` at 27 C: six successive-approximation
-decisions in comparator mode, each read on tout 3 ms after the code is loaded.
-Comparator mode adds half a step, so the search ends on the code nearest zero
-offset. The code is then held over temperature and supply.
+The tester runs `trim/procedure.py` at 27 C in the normal range: six
+successive-approximation decisions in comparator mode, each read on tout 3 ms
+after the code is loaded. Comparator mode adds half a step, so the search ends
+on the code nearest zero offset. The code is then held over temperature,
+supply and both ranges.
 
 `make timed` runs the whole search as one transient at the procedure's own
 timing for seeds 1 to 3 at tt, and prints each decision beside the settled
