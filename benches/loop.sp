@@ -85,9 +85,6 @@ Rcode0 code0_a code0 1k
 * From ground, Newton failed and ngspice fell back to a transient start, so
 * Newton starts at the input level.
 .nodeset v(out)=1.7 v(xdut.inn)=1.7
-* With dvdd up the detector's node sits near ground. Newton starts it there,
-* as in the production bench, because it stalled on the detector otherwise.
-.nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
 
 .control
 save v(out) v(inp) v(tout) v(dvdd) v(vdd) v(fast) v(cmp) v(mon) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -37,9 +37,6 @@ rfast drivefast fast 1k
 * the CPU.
 .option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-12
 .nodeset v(out)=1.4 v(xdut.inn)=1.4
-* With dvdd up the detector's node sits near ground. Newton starts it there,
-* as in the production bench, because it stalled on the detector otherwise.
-.nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
 
 .control
 save v(out) v(vdd) v(xdut.fastv) v(xdut.xstage2.s6f) v(xdut.xstage2.s7f)

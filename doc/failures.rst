@@ -407,3 +407,17 @@ the production bench moved the failure to seed 7. The trim deck now sets
 ``optran 1 1 1 10n 20u 0``, steps of 10 ns over 20 us in place of the default
 100 ns over 10 us, and the transient operating point finished for both seeds,
 with their windows settled within 0.34 uV.
+
+Added sections' sources floating with the output near a rail
+------------------------------------------------------------
+
+The same CI run lost more operating points: production's buffer point at
+-40 C for one seed, held_edge's comparator point at ss_cold, and the model
+bench's check that a second point from the first one's nodes gives the same
+offset (13 uV apart for one seed). The sources s6f and s7f were held at out
+by one PMOS each. In comparator mode out sits at a rail, and near vss a PMOS
+cannot pass it, and at -40 C with out at 1.4 V its body effect left it barely
+on, so the sources floated. Each hold is now a transmission gate (an NMOS on
+fastvb beside the PMOS on fastv). The three cases then ran through (held_edge
+at ss_cold 1.3879 mV, production seeds 1 to 8, model seeds 1 to 7 within
+8.6 uV), and the decision deck, which had stage 2's old ports, ran at tt.
