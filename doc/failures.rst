@@ -421,3 +421,9 @@ on, so the sources floated. Each hold is now a transmission gate (an NMOS on
 fastvb beside the PMOS on fastv). The three cases then ran through (held_edge
 at ss_cold 1.3879 mV, production seeds 1 to 8, model seeds 1 to 7 within
 8.6 uV), and the decision deck, which had stage 2's old ports, ran at tt.
+
+The next CI run showed the price of full-size NMOS halves (1 um by 0.45 um).
+On every range change they conducted against the source switches while the
+enables crossed, and the output moved by 54 to 93 mV (range_change_peak at
+all five corners, 92.6 mV at ff_hot). At 0.3 um by 4 um they still hold the
+sources with out near vss, and the peak at ff_hot fell to 26.2 mV.

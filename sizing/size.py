@@ -108,6 +108,7 @@ EXCESS_POLE = 2 * math.pi * 45e6
 # a drop of a few mV, so that the sections run near the first ones' density
 SWITCH_WIDTH_PER_UA = {PMOS: 1.2, NMOS: 0.4}
 SWITCH_LENGTH = 0.45
+HOLD_LENGTH = 4.0
 FAST_INPUT_LEVELS = (1.4, 2.0)
 DVDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 ITERATIONS = 4
@@ -600,7 +601,7 @@ def table_rows(model, devices, values, fast):
     for name in ("xh6f", "xh7f"):
         row("stage2", name, PMOS, 1, SWITCH_LENGTH, 1, "source hold at out")
     for name in ("xh6fn", "xh7fn"):
-        row("stage2", name, NMOS, 1, SWITCH_LENGTH, 1, "source hold, out near vss")
+        row("stage2", name, NMOS, 0.3, HOLD_LENGTH, 1, "source hold, out near vss, weak")
 
     # fixed by rule
     row("bias", "xmb4", NMOS, 1, 2, 1, "ncas stack, about two Vgs")
