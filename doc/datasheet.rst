@@ -215,8 +215,13 @@ Electrical characteristics
 Every figure below is the worst over the five corners (tt, ss_cold and
 ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -40 and 125 C, with worst- or
 best-case passives), or over 30 mismatch seeds where the row says so, from
-the CI run of 2026-12-26 on commit 88ecdc9 (``.ci/run`` on a fresh clone),
-which ended ``SIGNOFF PASS`` for the core and for the whole amplifier. The
+the CI run of 2026-12-26 on commit fb424fb (``.ci/run`` on a fresh clone),
+which ended ``SIGNOFF PASS`` for the core and ``SIGNOFF OPEN`` for the whole
+amplifier, where only the fast range's two loop rows are open. Every row of
+the specification is judged in the normal range. The mismatch figures differ
+from earlier runs of the same seeds because the fast range's devices and the
+ninth level shifter take their places in the PDK's random sequence, so each
+seed is a new set of parts. The
 From column says what was simulated. "Extracted core" means the drawn core's
 extracted netlist with the other blocks as schematics with estimated wire
 loads. The margin is the distance from the limit.
@@ -241,28 +246,28 @@ loads. The margin is the distance from the limit.
    * - Unity-gain frequency
      - loop gain, 10 pF
      - at least 4 MHz
-     - 6.951 MHz
+     - 6.893 MHz
      - ff_hot
-     - 2.951 MHz
+     - 2.893 MHz
      - extracted core
    * - Phase margin
      - loop gain, 10 pF
      - at least 55 deg
-     - 58.34 deg
+     - 57.55 deg
      - ff_hot
-     - 3.338 deg
+     - 2.553 deg
      - extracted core
    * - Small-step overshoot
      - 10 mV step at 1.4 and 2.0 V, 10 pF
      - at most 13 %
-     - 8.53 %
+     - 9.186 %
      - ff_hot
-     - 4.47 %
+     - 3.814 %
      - extracted core
    * - Small-step settling to 0.1 mV
      - 10 mV step at 1.4 and 2.0 V, 10 pF, each edge
      - none
-     - 0.156 us
+     - 0.154 us
      - ss_cold
      - -
      - extracted core
@@ -304,16 +309,16 @@ loads. The margin is the distance from the limit.
    * - Trim step
      - 30 seeds, tt
      - at most 0.4 mV
-     - 0.3151 mV
-     - tt sample 3
-     - 0.08487 mV
+     - 0.2973 mV
+     - tt sample 4
+     - 0.1027 mV
      - extracted core
    * - Trim step
      - 30 seeds, ss_hot
      - at most 0.4 mV
-     - 0.3709 mV
-     - ss_hot sample 3
-     - 0.02912 mV
+     - 0.3551 mV
+     - ss_hot sample 4
+     - 0.0449 mV
      - extracted core
    * - Trim step, core alone
      - -
@@ -332,23 +337,23 @@ loads. The margin is the distance from the limit.
    * - Smallest signed trim step
      - 30 seeds, tt
      - at least 0.001 mV
-     - 0.2339 mV
-     - tt sample 10
-     - 0.2329 mV
+     - 0.2242 mV
+     - tt sample 6
+     - 0.2232 mV
      - extracted core
    * - Residual offset after trim
      - 27 C, input 1.4 to 2.0 V, 30 seeds
      - at most 400 uV
-     - 131.4 uV
-     - tt sample 11
-     - 268.6 uV
+     - 154.3 uV
+     - tt sample 24
+     - 245.7 uV
      - extracted core
    * - Held offset
      - -40 to 125 C, 3.0 to 3.6 V, 30 seeds
      - at most 1.5 mV
-     - 0.2985 mV
+     - 0.2725 mV
      - tt sample 17
-     - 1.202 mV
+     - 1.228 mV
      - extracted core
    * - Held offset near the end of the range
      - pair shifted by +6 and -6 mV
@@ -360,9 +365,9 @@ loads. The margin is the distance from the limit.
    * - Model against transistors
      - untrimmed offset, 30 seeds
      - at most 100 uV
-     - 18.45 uV
-     - tt sample 13
-     - 81.55 uV
+     - 11.56 uV
+     - tt sample 17
+     - 88.44 uV
      - model against the extracted core
    * - Input noise at 1 kHz (stretch)
      - .noise, 1 kohm source included
@@ -388,12 +393,12 @@ loads. The margin is the distance from the limit.
    * - Comparator decision time
      - 0.1 step overdrive, either rail
      - at most 3000 us
-     - 1939 us
+     - 1949 us
      - ss_hot
-     - 1061 us
+     - 1051 us
      - extracted core
    * - Headroom
-     - smallest Vds - Vdsat, input 1.4 and 2.0 V
+     - smallest Vds - Vdsat, input 1.4 and 2.0 V, both ranges
      - at least 50 mV
      - 92.7 mV
      - ss_cold
@@ -458,16 +463,16 @@ loads. The margin is the distance from the limit.
    * - Register setup slack
      - slow and fast corners, 5% derate
      - at least 0 ns
-     - 38.92 ns
+     - 38.99 ns
      - tt
-     - 38.92 ns
+     - 38.99 ns
      - routed register
    * - Register hold slack
      - slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.1271 ns
+     - 0.128 ns
      - tt
-     - 0.1271 ns
+     - 0.128 ns
      - routed register
    * - Register router violations
      - -
@@ -477,23 +482,112 @@ loads. The margin is the distance from the limit.
      - 0
      - routed register
 
+In the fast range (fast = 1), from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - From
+   * - Loop UGF
+     - 20 and 10 pF, input 1.4 and 2.0 V
+     - at least 8 MHz
+     - 6.657 MHz
+     - ff_hot, 20 pF
+     - missed by 1.343 MHz
+     - extracted core
+   * - Phase margin
+     - 20 and 10 pF, input 1.4 and 2.0 V
+     - at least 55 deg
+     - 49.85 deg
+     - ss_cold, 10 pF
+     - missed by 5.15 deg
+     - extracted core
+   * - Phase margin with 20 pF alone
+     - input 1.4 and 2.0 V
+     - none
+     - 55.87 deg
+     - ff_hot
+     - -
+     - extracted core
+   * - Settling to 0.1 mV
+     - 1.4 to 2.0 V step and back, 20 pF, each edge
+     - at most 1 us
+     - 0.526 us
+     - ss_hot
+     - 0.474 us
+     - extracted core
+   * - Supply current
+     - tt, worst trim code, 20 pF
+     - at most 400 uA
+     - 253.1 uA
+     - tt
+     - 146.9 uA
+     - extracted core
+   * - Residual offset
+     - 27 C, input 1.4 to 2.0 V, normal range's code, 30 seeds
+     - at most 400 uV
+     - 154.2 uV
+     - tt sample 24
+     - 245.8 uV
+     - extracted core
+   * - Held offset
+     - -40 to 125 C, 3.0 to 3.6 V, 30 seeds
+     - at most 1.5 mV
+     - 0.2724 mV
+     - tt sample 17
+     - 1.228 mV
+     - extracted core
+   * - Range change, settling
+     - fast set and cleared after 100 us, 1.4 and 2.0 V, 10 pF
+     - at most 10 us
+     - 0.479 us
+     - ss_hot
+     - 9.521 us
+     - extracted core
+   * - Range change, peak excursion
+     - as above
+     - at most 50 mV
+     - 28.51 mV
+     - ss_hot
+     - 21.49 mV
+     - extracted core
+   * - Range change, sources held
+     - s6f and s7f at the end of each stay
+     - at least 1
+     - 1
+     - every corner
+     - 0
+     - extracted core
+
+The two loop rows are missed, and they stand on the pending list with three
+recorded attempts at the added section's size. The margin with 20 pF alone is
+given for the ADC driver, whose load is 20 pF.
+
 The slow and fast lots (30 seeds at ss_hot and ff_cold) and six crossings of
 process, supply, temperature and passives were run once outside CI, and every
-row held there too (see the project's record, Crossings and lots).
+row held there too (see the project's record, Crossings and lots). They ran
+before the fast range was added and were not run again.
 
 Typical curves
 --------------
 
 ``make plots`` (``doc/plots.py``) draws these from its own runs in
-``build/plots``, named in each caption. They ran on 2026-12-25 with the same
-circuits as the electrical table's run, and with the core extracted. The step
-curve was drawn again on 2026-12-26 from its own run at tt, once the step bench
-printed each edge's settling.
+``build/plots``, named in each caption, with the core extracted. The loop
+gain, step, trim transfer, held offset and noise curves and the two curves of
+the fast range ran on 2026-12-26 with the circuits of the electrical table's
+run. The offset histograms ran on 2026-12-25, before the fast range was added,
+so their seeds are other parts than the table's.
 
 .. figure:: plot_loop_gain.png
 
    Loop gain at 1.4 V input with 10 pF, at tt, ss_hot and ff_hot. The
-   lowest phase margin is at ff_hot (58.7 degrees at 1.4 V), where the
+   lowest phase margin is at ff_hot (57.9 degrees at 1.4 V), where the
    nulling zero sits highest.
 
 .. figure:: plot_trim_transfer.png
@@ -523,8 +617,26 @@ printed each edge's settling.
 
    Response to a 10 mV input step at 1.4 V and 2.0 V at tt. The output
    overshoots to about 10.05 mV, dips to about 9.7 mV and is within 0.1 mV of
-   its final value 0.111 to 0.115 us after each edge. The shaded bands are
+   its final value 0.110 to 0.114 us after each edge. The shaded bands are
    0.1 mV about each final value, and the inset shows the rising edge.
+
+.. figure:: plot_fast_loop_gain.png
+
+   Loop gain in the fast range at 1.4 V input, with 20 pF (solid) and 10 pF
+   (dashed), at tt, ss_cold and ff_hot. With 20 pF the margin is lowest at
+   ff_hot (56.3 degrees at 1.4 V), where the UGF is also lowest (6.66 MHz).
+   With 10 pF at ss_cold the loop crosses near 19 MHz, where the first
+   stage's own lag is large, and the margin falls to 52.6 degrees (49.9 at
+   2.0 V).
+
+.. figure:: plot_fast_step.png
+
+   The whole input range as a step, 1.4 to 2.0 V and back, into 20 pF in the
+   fast range at tt and ss_hot. The output rises at up to 13 to 16 V/us and
+   falls at up to 5 to 6 V/us, undershoots by 120 to 160 mV after the falling
+   edge's slew, and is within 0.1 mV of its final value 0.27 to 0.53 us after
+   each edge. The inset shows the rising edge's tail against its final value,
+   with the 0.1 mV band.
 
 Layout
 ------
@@ -563,6 +675,10 @@ that nobody takes the table for more than it is.
   short-circuit current are not specified and were not measured. The
   settled error over the input range (row follow) includes the DC common-mode
   error.
+- The fast range was run at 10 and 20 pF only, and its noise, comparator
+  mode with fast set, start-up with fast set and the crossings were not
+  simulated. Its residual and held offsets were read in the production
+  bench's 30 seeds at tt only.
 - The register's layout was checked by the flow's own router and timing
   only. It was not run through the PDK's DRC and LVS decks, and it is not
   placed beside the core.

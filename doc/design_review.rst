@@ -27,7 +27,7 @@ as schematics.
        0.06 step (0.89 um by 43.2 um units).
      - ``trim`` bench over 30 seeds, which prints the steps beside the 31 to
        32 carry (``carry_step_mv``). Row ``trim_step_seeds``, CI: worst
-       0.315 mV.
+       0.297 mV.
    * - R2
      - A gm/Id window cannot hold step and range at every corner, and the
        tracking diode's current inflates the step.
@@ -54,7 +54,7 @@ as schematics.
        zero, the mirror doublet and the input pole, and holds it above 4.4 MHz
        at ss_hot.
      - ``openloop`` bench at five corners (rows ``ugf``, ``phase_margin``).
-       CI, extracted core: UGF at least 6.95 MHz, phase margin at least 58.3
+       CI, extracted core: UGF at least 6.89 MHz, phase margin at least 57.6
        degrees, both at ff_hot. The schematic gave 6.98 MHz and 60.3 degrees
        there in the CI run of d2b6840.
    * - R5
@@ -77,7 +77,7 @@ as schematics.
        search and a buffer-mode sweep of all 64 codes for the 30 seeds at tt,
        outside CI. Its run of 2026-12-26, with the trim bench's binary-order
        sweep, read the chosen code equal to the best code for 30 of 30 seeds.
-       CI: residual at most 131 uV, held at most 0.298 mV. The wait is
+       CI: residual at most 154 uV, held at most 0.273 mV. The wait is
        checked by the ``decision`` bench (S1).
        ``make timed`` runs the whole search as one transient at the
        procedure's timing, seeds 1 to 3 at tt. On 2026-12-25 it chose the
@@ -91,7 +91,7 @@ as schematics.
      - The script takes thresholds at the real source voltage and holds the
        tail, pair and cascode margins. The tail is not cascoded.
      - ``headroom`` bench: Vds minus Vdsat of every analog device at 1.4 and
-       2.0 V, at five corners (row ``headroom``, at least 50 mV). CI: at least 92.7 mV, at ss_cold.
+       2.0 V, at five corners (row ``headroom``, at least 50 mV), in both ranges. CI: at least 92.7 mV, at ss_cold.
    * - R8
      - Leaving comparator mode, both loop switches conduct for tens of ns and
        the railed output drives the bridge.
@@ -108,15 +108,15 @@ as schematics.
      - The model finds roles by terminal nets.
      - ``model`` bench on the extracted core, whose devices are split into
        fingers and renumbered: every kit device must get a role, or the run
-       fails. Row ``model_agreement``, 30 seeds, CI: worst 18.5 uV (tt sample
-       13), with the model's step within 1.1% of the transistors' on every seed.
+       fails. Row ``model_agreement``, 30 seeds, CI: worst 11.6 uV (tt sample
+       17), with the model's step within 1.1% of the transistors' on every seed.
    * - R10
      - CI time of linear searches and long transients.
      - can fail CI
      - Successive approximation in production, one transient through all
        codes for trim and supply, and each bench's wall time recorded.
-     - The README lists each bench's CPU and wall time per run at tt. CI: 15.1
-       minutes on eight cores and 109.7 minutes of CPU (D1).
+     - The README lists each bench's CPU and wall time per run at tt. CI: 20.2
+       minutes on eight cores and 146.7 minutes of CPU (D1, A5).
    * - S1
      - With the threshold halfway between codes, a decision can come with an
        overdrive near zero, and from the opposite rail the output needs more
@@ -126,7 +126,7 @@ as schematics.
        residual from a misread decision.
      - ``decision`` bench: open-loop core and second stage, 23 uV (0.1 of the
        smallest step) from either rail, at five corners (row
-       ``decision_wait``, at most 3000 us). CI: at most 1939 us, at ss_hot.
+       ``decision_wait``, at most 3000 us). CI: at most 1949 us, at ss_hot.
    * - S2
      - The step limit holds at every corner, but mismatch was run at tt only,
        and a nominal 0.38 mV at ss_hot grows past 0.40 mV with the carry's
@@ -135,7 +135,7 @@ as schematics.
      - The script holds the nominal step at ss_hot times (1 + 3 x 0.06) at
        0.40 mV, with the model's own 4% error added.
      - Row ``trim_step_seeds_ss_hot``: the ``trim`` bench over 30 seeds at
-       ss_hot. CI: worst 0.371 mV.
+       ss_hot. CI: worst 0.355 mV.
 
 Review of the first circuit
 ---------------------------
@@ -200,7 +200,7 @@ above, with the core drawn and extracted.
        (``min_step_mv``).
      - Rows ``trim_monotonic`` (five corners) and ``trim_monotonic_seeds``
        (30 seeds), at least 1 uV. CI: at least 0.237 mV at ff_cold, and
-       0.234 mV over the seeds (tt sample 10).
+       0.224 mV over the seeds (tt sample 6).
    * - C5
      - The openloop bench measured at 2.0 V under the names of 1.4 V, and a
        failed measure keeps its old value, so a failure at 2.0 V printed the
@@ -287,7 +287,7 @@ datasheet show.
      - ``tests/test_measure.py`` (settling of a known exponential in both
        directions, a late exit from the band, a window that ends outside it).
        At tt the four edges settle within 0.111 to 0.115 us (run
-       build/plots/step of 2026-12-26). CI: at most 0.156 us, at ss_cold.
+       build/plots/step of 2026-12-26). CI: at most 0.154 us, at ss_cold.
 
 Review of the ADC-driver range plan
 -----------------------------------
@@ -319,16 +319,19 @@ A1 to A5 are its findings, each with the run that now covers it.
        sections missed in ngspice (49.5 deg with 10 pF at tt), because the
        model leaves out a lag that grows steeply above 10 MHz. The script now
        puts one pole near 45 MHz in the fast loop and takes the section with
-       the best worst-case margin, 4 driver fingers (0.44 times). CI: see the
-       README's results. The two rows stay unmet and on the pending list,
-       with three attempts in each row's record (doc/failures.rst).
+       the best worst-case margin, 4 driver fingers (0.44 times). CI run of
+       fb424fb: worst UGF 6.66 MHz (ff_hot, 20 pF), worst margin 49.85 deg
+       (ss_cold, 10 pF) and 55.87 deg with 20 pF alone. Both rows stay unmet
+       and on the pending list, with three recorded attempts
+       (``doc/attempts/``) and the analysis in doc/failures.rst.
    * - A2
      - A second pole above twice the UGF needs gm6 of 2.0 mS at ss_hot,
        about 490 uA in all against 400.
      - breaks supply_current in the fast range
      - No such rule. The loop model with the nulling zero sets the sections.
      - ``fast_supply``, the supply bench's second 64-code transient with fast
-       set and 20 pF: 253.1 uA at tt (run of 2026-12-26 on b8e6e98).
+       set and 20 pF: 253.1 uA at tt (CI run of fb424fb), with the smaller
+       section that A1 led to.
    * - A3
      - The added driver, idle with its gate on o1 and a switch in series,
        sits in triode and puts about 0.5 pF on o1, which costs the normal
@@ -341,7 +344,8 @@ A1 to A5 are its findings, each with the run that now covers it.
        gate still held 164 fF of depletion charge on o1 and cost 2.2 deg
        (58.24 to 56.03 deg). A gate switch cost nothing there but 4 to 6 deg
        in the fast range, so the source switch stayed with the smaller
-       section, which costs 0.7 deg (57.57 deg, run of 2026-12-26).
+       section, which costs 0.7 deg (57.57 deg, run of 2026-12-26). CI run of
+       fb424fb: 57.55 deg at ff_hot, against 58.34 deg before the sections.
    * - A4
      - A switched Cc section leaves a plate floating, and reconnecting it
        after a long stay kicks the Miller node by about 0.27 V at the output.
@@ -351,11 +355,15 @@ A1 to A5 are its findings, each with the run that now covers it.
      - ``range_change`` bench at five corners, each change after 100 us in
        the other range, with the rows ``range_change_settle``,
        ``range_change_peak`` and ``range_change_held`` (the sources s6f and
-       s7f read at the end of each stay). At tt the output is back within
-       0.1 mV after at most 0.40 us, the largest excursion is 22.2 mV (on
-       the return to the normal range at 2.0 V), and both sources sit where
-       they are held. The planted fault ``fast_sink_switch_inverted`` leaves
-       s7f floating in the fast range and is caught by range_change_held.
+       s7f read at the end of each stay). At tt, with the first holds,
+       the output was back within 0.1 mV after at most 0.40 us, the largest
+       excursion was 22.2 mV (on the return to the normal range at 2.0 V),
+       and both sources sat where they are held. The planted fault ``fast_sink_switch_inverted`` leaves
+       s7f floating in the fast range and is caught by range_change_held. The
+       holds became transmission gates with weak NMOS halves after two CI
+       runs (doc/failures.rst). CI run of fb424fb: back within 0.1 mV after
+       at most 0.48 us, largest excursion 28.5 mV (ss_hot), sources held at
+       every corner, and the fault caught.
    * - A5
      - The 3 hour CPU budget is not met by the benches kept, and the plan adds
        a fast pass per production seed and more benches.
@@ -364,4 +372,5 @@ A1 to A5 are its findings, each with the run that now covers it.
        15 us windows of the same production transients.
      - Production's CPU rose from about 51 to 67 s a seed at tt, with every
        normal figure unchanged on three seeds. The README's cost table gives
-       every bench's CPU and the whole run's.
+       every bench's CPU. CI run of fb424fb: 20.2 minutes on eight cores and
+       146.7 minutes of CPU, against 30 minutes and 3 hours.
