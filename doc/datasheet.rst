@@ -605,7 +605,9 @@ so their seeds are other parts than the table's.
 .. figure:: plot_held_residual.png
 
    Held offset against temperature at both supplies for the worst five of
-   those 12 seeds. The model's 10,000 parts held within 0.39 mV.
+   the production bench's first 12 seeds, in the normal range (run of
+   2026-12-26, so other parts than the histograms' 12). The model's 10,000
+   parts held within 0.39 mV.
 
 .. figure:: plot_noise.png
 
