@@ -384,6 +384,17 @@ accounts for the normal range's measured margin at ff_hot, and takes the
 section with the best worst-case phase margin. Both rows stay on the pending
 list with their figures.
 
+What would meet them lies outside this range's plan. At the hot corners the
+loop reaches 8 MHz only through the nulling zero's lift, because gm1/Cc is
+about 6.5 MHz at ss_hot (pair gm near 400 uS, Cc 9.8 pF), and the same lift
+carries the 10 pF loop at ss_cold to about 19 MHz. A run with the 1.0 times
+section and Rz halved, as a stand-in for switching part of Rz, showed the
+other side (fast_openloop at ss_cold and ff_hot, 2026-12-26, not kept): 63.9
+to 76.8 deg at ss_cold, but 6.0 MHz and 44.9 deg with 20 pF at ff_hot. The
+8 MHz row needs a larger gm1/Cc in the fast range, that is a smaller Cc or
+more pair current, and the plan keeps both as they are (Cc is not switched
+and the core is not touched).
+
 Added driver switched at its source loads o1 in the normal range
 ----------------------------------------------------------------
 
