@@ -148,6 +148,9 @@ the model's new roles. No single ngspice run of CI comes near 5 minutes of
 CPU. The costliest command bench, held_edge, spends about 100 s in ten
 transients and two searches, and the costliest single deck is supply at 81 s.
 Most of the CPU goes to the 30-seed rows (trim twice, production and model).
+A second fresh-clone run on commit 173db22, which changes only the documents,
+the plot script and the curves, gave the same results tables in 18.0 minutes
+and 130.4 minutes of CPU.
 
 Each bench's cost for one run, as `env time` reported it for `signoff sim` of
 that bench at tt on 2026-12-26 while other simulations shared the eight cores,
