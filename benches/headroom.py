@@ -21,6 +21,11 @@ PLACEHOLDERS = ("normal_devices", "fast_devices")
 PER_LINE = 6
 
 
+def shifter_outputs(found):
+    """The nets that the level shifters drive."""
+    return {device.drain for device in found if device.name.startswith(SHIFTERS)}
+
+
 def analog_devices(found):
     """Devices of the core, bias and second stage that must stay saturated.
 
@@ -29,7 +34,7 @@ def analog_devices(found):
     mode some pass their unit in triode and the others are off), and dummies,
     whose drain, gate and source are one net.
     """
-    logic = {device.drain for device in found if device.name.startswith(SHIFTERS)}
+    logic = shifter_outputs(found)
     kept = []
     for device in found:
         if not device.name.startswith(ANALOG):
@@ -49,7 +54,7 @@ def switched_nodes(found):
     except the supplies (a bulk) and the nets that an always-on device drives
     with its drain, such as out.
     """
-    logic = {device.drain for device in found if device.name.startswith(SHIFTERS)}
+    logic = shifter_outputs(found)
     missing = [net for net in RANGE_ENABLES if net not in logic]
     if missing:
         raise MeasureError(f"no level shifter drives {', '.join(missing)}")
@@ -78,9 +83,7 @@ def range_devices(found):
 
 def deck_body(normal, fast):
     """The headroom deck without its title, cell include and .end, with each range's devices filled in."""
-    lines = DECK.read_text().splitlines()[1:]
-    body = [line for line in lines
-            if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end"]
+    body = ngspice.bench_body(DECK)
     for name, devices in zip(PLACEHOLDERS, (normal, fast)):
         placeholder = f"set {name} = ( )"
         if body.count(placeholder) != 1:

@@ -53,6 +53,13 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def bench_body(path):
+    """A bench deck's lines after its title, without its cell includes and its .end."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return [line for line in lines
+            if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end"]
+
+
 def parse_figures(text):
     """Every 'name = number' line, in order, as (name, value) pairs."""
     pairs = []

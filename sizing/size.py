@@ -357,9 +357,7 @@ def fast_bench(rundir):
     """ngspice's fast range loop gain at the five corners, on the schematic cells."""
     files = ["bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect",
              "lvlshift", "majtrim"]
-    lines = (ROOT / "benches" / "fast_openloop.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines
-                     if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end")
+    body = "\n".join(ngspice.bench_body(ROOT / "benches" / "fast_openloop.sp"))
     includes = "\n".join(f".include {ROOT / 'cells' / name}.sp" for name in files)
     cases = [(load, level) for level in FAST_INPUT_LEVELS for load in FAST_LOADS]
     found = {}

@@ -152,9 +152,7 @@ def netlist_lines():
 
 def trim_sweep_body():
     """The trim bench after its title line, without its cell includes and its .end."""
-    lines = (ROOT / "benches" / "trim.sp").read_text().splitlines()[1:]
-    return "\n".join(line for line in lines
-                     if not line.lower().startswith(".include cells/") and line.strip().lower() != ".end")
+    return "\n".join(ngspice.bench_body(ROOT / "benches" / "trim.sp"))
 
 
 def read_sweep(folder):
