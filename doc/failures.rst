@@ -438,3 +438,14 @@ On every range change they conducted against the source switches while the
 enables crossed, and the output moved by 54 to 93 mV (range_change_peak at
 all five corners, 92.6 mV at ff_hot). At 0.3 um by 4 um they still hold the
 sources with out near vss, and the peak at ff_hot fell to 26.2 mV.
+
+Model bench stalled on a full pipe
+----------------------------------
+
+With the fast range's devices, the model bench at tt sat for minutes with
+both ngspice and the script asleep, each blocked writing to the other. The
+pipe session wrote a whole command before reading any reply, and once the
+model's commands to read every device's deviations passed the pipe's buffer,
+ngspice stopped reading while its own output pipe was full. The session now
+writes a long command in 4 kB pieces while it reads the reply, and the model
+bench at tt finished in 55 s of CPU.
