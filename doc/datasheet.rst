@@ -114,9 +114,10 @@ driver in cutoff and draws no current.
      - driving an ADC's sampling capacitor, where a full-range step must
        settle to 0.1 mV within 1 us
 
-The fast range settles the whole input range (1.4 to 2.0 V and back) into
-20 pF within 0.1 mV in about half a microsecond. Its loop, however, misses its
-own rows at some corners: with 20 pF the unity-gain frequency falls to about
+In the CI run of fb424fb (the fast range's table below, extracted core), the
+fast range settles the whole input range (1.4 to 2.0 V and back) into 20 pF
+within 0.1 mV in about half a microsecond. Its loop, however, misses its own
+rows at some corners: with 20 pF the unity-gain frequency falls to about
 6.7 MHz at the hot corners (the row asks for 8 MHz), and with 10 pF the phase
 margin falls to about 50 degrees at ss_cold (the row asks for 55). Both are on
 the pending list. With 10 pF the normal range is the better choice.
