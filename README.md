@@ -150,7 +150,11 @@ transients and two searches, and the costliest single deck is supply at 81 s.
 Most of the CPU goes to the 30-seed rows (trim twice, production and model).
 A second fresh-clone run on commit 173db22, which changes only the documents,
 the plot script and the curves, gave the same results tables in 18.0 minutes
-and 130.4 minutes of CPU.
+and 130.4 minutes of CPU. A third, on commit ded364a, after one bench-deck
+reader was shared between production, headroom and the sizing script, gave
+the same tables again in 24.4 minutes and 166.1 minutes of CPU (user 164.0,
+system 2.1), so the same work has cost from 130 to 166 minutes of CPU here,
+within 14 minutes of the 3-hour budget at the top.
 
 Each bench's cost for one run, as `env time` reported it for `signoff sim` of
 that bench at tt on 2026-12-26 while other simulations shared the eight cores,
