@@ -1,9 +1,27 @@
 Majtrim decision time: the open-loop amplifier from each rail to mid-supply at 23 uV of overdrive
 
-* code 32 with buffer-mode steering in the normal range, bits straight from the supply
 xbias ibias nbias ncas pcas ptrack vdd 0 bias
-xcore inp inn o1 nbias ncas pcas ptrack vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd vdd 0 core
-xstage2 o1 out nbias 0 vdd vdd 0 stage2
+xcore inp inn o1 nbias ncas pcas ptrack c5 c4 c3 c2 c1 c0 c5b c4b c3b c2b c1b c0b cmp cmp_b vdd 0 core
+xstage2 o1 out nbias fastv fastvb vdd 0 stage2
+
+* code 32 in comparator steering, so the half-step unit feeds fold_a as in the
+* trim, and the normal range, each line straight from the supply
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vc5b c5b 0 0
+Vc4b c4b 0 {vdd}
+Vc3b c3b 0 {vdd}
+Vc2b c2b 0 {vdd}
+Vc1b c1b 0 {vdd}
+Vc0b c0b 0 {vdd}
+Vcmp cmp 0 {vdd}
+Vcmp_b cmp_b 0 0
+Vfastv fastv 0 0
+Vfastvb fastvb 0 {vdd}
 
 * wire loads as at the top
 XCP1 inn 0 cparasitic c=30f

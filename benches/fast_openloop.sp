@@ -1,4 +1,4 @@
-Majtrim fast range loop gain with a Tian probe, 20 pF and 10 pF at both input levels
+Majtrim fast range loop gain with a Tian probe, 20, 14 and 10 pF at both input levels
 xdut vdd 0 dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
 
@@ -32,10 +32,10 @@ iprobe 0 out dc 0 ac 0
 .control
 * Each case has its own measure names, because a failed measure keeps the
 * value of an earlier one with the same name.
-set levels = ( 1.4 1.4 2.0 2.0 )
-set loads = ( 20p 10p 20p 10p )
-set cases = ( c20_low c10_low c20_high c10_high )
-foreach index 1 2 3 4
+set levels = ( 1.4 1.4 1.4 2.0 2.0 2.0 )
+set loads = ( 20p 14p 10p 20p 14p 10p )
+set cases = ( c20_low c14_low c10_low c20_high c14_high c10_high )
+foreach index 1 2 3 4 5 6
   set case = $cases[$index]
   alter vsource dc = $levels[$index]
   alter cload = $loads[$index]

@@ -1,4 +1,4 @@
-Majtrim range change: the output and the switched sections as the fast bit is set and cleared in buffer mode
+Majtrim range change: the output and the switched sections as the fast bit is set and cleared in buffer mode, and at each rail in comparator mode
 
 xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
@@ -15,15 +15,19 @@ cload out 0 10p
 rtout tout 0 1meg
 ratest atest 0 1meg
 
-* code 32, buffer mode
-vcode5 drive5 0 {dvdd}
+* Code 32 in buffer mode to 300 us. The first run goes on in comparator mode,
+* where code 63 rails the output high and, from 320 us, code 0 low. At tt out
+* reaches vdd in 8 us and vss in 13 us.
+vcode5 drive5 0 pwl(0 {dvdd} 320u {dvdd} 320.001u 0)
 rcode5 drive5 code5 1k
-rcode4 0 code4 1k
-rcode3 0 code3 1k
-rcode2 0 code2 1k
-rcode1 0 code1 1k
-rcode0 0 code0 1k
-rcmp 0 cmp 1k
+vcodelow drivelow 0 pwl(0 0 300u 0 300.001u {dvdd} 320u {dvdd} 320.001u 0)
+rcode4 drivelow code4 1k
+rcode3 drivelow code3 1k
+rcode2 drivelow code2 1k
+rcode1 drivelow code1 1k
+rcode0 drivelow code0 1k
+vcmp drivecmp 0 pwl(0 0 300u 0 300.001u {dvdd})
+rcmp drivecmp cmp 1k
 rmon 0 mon 1k
 
 * normal range to 100 us, fast range to 200 us, normal range to 300 us
@@ -39,14 +43,18 @@ rfast drivefast fast 1k
 .nodeset v(out)=1.4 v(xdut.inn)=1.4
 
 .control
-save v(out) v(vdd) v(xdut.fastv) v(xdut.xstage2.s6f) v(xdut.xstage2.s7f)
+save v(out) v(vdd) v(xdut.o1) v(xdut.fastv) v(xdut.xstage2.g6f) v(xdut.xstage2.s7f)
 set settles = ( )
 set peaks = ( )
 set helds = ( )
 set drifts = ( )
 foreach level 1.4 2.0
   alter vsource dc = $level
-  tran 2n 300u 0 100n
+  if $level eq 1.4
+    tran 2n 345u 0 100n
+  else
+    tran 2n 300u 0 100n
+  end
 
   * Each stay's settled values are read over its last microsecond but one, and
   * again 30 us earlier, and the two readings of out must agree.
@@ -59,7 +67,8 @@ foreach level 1.4 2.0
     let early_start = early_end - 1u
     meas tran out_{$stay} avg v(out) from=$&late_start to=$&late_end
     meas tran early_{$stay} avg v(out) from=$&early_start to=$&early_end
-    meas tran s6f_{$stay} avg v(xdut.xstage2.s6f) from=$&late_start to=$&late_end
+    meas tran g6f_{$stay} avg v(xdut.xstage2.g6f) from=$&late_start to=$&late_end
+    meas tran o1_{$stay} avg v(xdut.o1) from=$&late_start to=$&late_end
     meas tran s7f_{$stay} avg v(xdut.xstage2.s7f) from=$&late_start to=$&late_end
     meas tran fastv_{$stay} avg v(xdut.fastv) from=$&late_start to=$&late_end
     let stay_drift = abs(out_{$stay} - early_{$stay})
@@ -75,25 +84,58 @@ foreach level 1.4 2.0
       quit 1
     end
 
-    * Held off, both sources sit at out. Switched on, s6f sits at vdd and s7f
-    * at vss, each some mV off through its switch, while a floating source
-    * drifts hundreds of mV away.
+    * Held off, the added driver's gate sits at vdd and the sink's source at
+    * out. Switched on, the gate follows o1 and the source sits at vss some mV
+    * off through its switch, while a floating node drifts hundreds of mV away.
     if bit eq 0
-      let s6f_error = abs(s6f_{$stay} - out_{$stay})
+      let g6f_error = abs(v(vdd)[0] - g6f_{$stay})
       let s7f_error = abs(s7f_{$stay} - out_{$stay})
       let bound = 5m
     else
-      let s6f_error = abs(v(vdd)[0] - s6f_{$stay})
+      let g6f_error = abs(g6f_{$stay} - o1_{$stay})
       let s7f_error = abs(s7f_{$stay})
       let bound = 50m
     end
     let out_now = out_{$stay}
-    echo "input $level V, stay $stay: out $&out_now V, s6f off its place by $&s6f_error V, s7f by $&s7f_error V"
-    if s6f_error > bound
+    echo "input $level V, stay $stay: out $&out_now V, g6f off its place by $&g6f_error V, s7f by $&s7f_error V"
+    if g6f_error > bound
       let held = 0
     end
     if s7f_error > bound
       let held = 0
+    end
+  end
+
+  * Comparator stays, out at vdd and then at vss. Near vss only the NMOS half
+  * of the sink's hold passes out, and a source left on its PMOS half stays a
+  * threshold or more above it.
+  if $level eq 1.4
+    foreach high 1 0
+      if $high eq 1
+        set rail = vdd
+      else
+        set rail = vss
+      end
+      let late_end = 344.5u - 25u*$high
+      let late_start = late_end - 1u
+      meas tran out_rail_{$high} avg v(out) from=$&late_start to=$&late_end
+      meas tran g6f_rail_{$high} avg v(xdut.xstage2.g6f) from=$&late_start to=$&late_end
+      meas tran s7f_rail_{$high} avg v(xdut.xstage2.s7f) from=$&late_start to=$&late_end
+      let out_now = out_rail_{$high}
+      let margin = abs($high*v(vdd)[0] - out_now)
+      if margin > 0.1*v(vdd)[0]
+        echo "range_change: out sits at $&out_now V at the end of the comparator stay at $rail"
+        quit 1
+      end
+      let g6f_error = abs(v(vdd)[0] - g6f_rail_{$high})
+      let s7f_error = abs(s7f_rail_{$high} - out_now)
+      echo "input $level V, comparator mode at $rail: out $&out_now V, g6f off its place by $&g6f_error V, s7f by $&s7f_error V"
+      if g6f_error > 5m
+        let held = 0
+      end
+      if s7f_error > 5m
+        let held = 0
+      end
     end
   end
 

@@ -1,4 +1,4 @@
-Majtrim step: small-step overshoot at both ends of the input range
+Majtrim step: small-step overshoot at both ends of the input range, and a 1.4 to 2.0 V step and back
 
 xdut vdd 0 dvdd ibias inp out out tout atest code5 code4 code3 code2 code1 code0 cmp mon fast majtrim
 .include cells/majtrim.sp
@@ -54,6 +54,13 @@ wrdata step_low.txt v(out)
 alter vbase dc = 2.0
 tran 1n 5.5u 0 2n
 wrdata step_high.txt v(out)
+
+* Large step on the same edges. Its undershoot read 205.5 mV at a 5 ns step
+* limit and 206.1 mV at 2 ns (tt), so it takes 5 ns at 60% of the CPU.
+alter vbase dc = 1.4
+alter @vstep[pwl] = [ 0 0 0.5u 0 0.51u 0.6 3u 0.6 3.01u 0 ]
+tran 1n 5.5u 0 5n
+wrdata large_step.txt v(out)
 .endc
 
 .end

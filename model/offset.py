@@ -34,9 +34,9 @@ AMPLIFIER_ROLES = (
      "dac_reference", "dac_mirror_in", "dac_mirror_out", "dac_diode"]
     + [f"dac_{part}{bit}" for bit in [*range(BITS), "h"] for part in ("unit", "cascode", "switch_a", "switch_b")]
     + ["bias_diode", "ptrack_sink", "ptrack_diode", "pcas_sink", "pcas_diode", "ncas_source", "ncas_stack_top",
-       "ncas_stack_bottom", "stage2_driver", "stage2_sink", "fast_driver", "fast_sink", "fast_driver_switch",
-       "fast_sink_switch", "fast_driver_hold", "fast_sink_hold", "fast_driver_hold_n", "fast_sink_hold_n",
-       "fb_switch_n", "fb_switch_p"]
+       "ncas_stack_bottom", "stage2_driver", "stage2_sink", "fast_driver", "fast_sink", "fast_driver_gate_p",
+       "fast_driver_gate_n", "fast_driver_pullup", "fast_sink_switch", "fast_sink_hold", "fast_sink_hold_n",
+       "rz_gate_p", "rz_gate_n", "fb_switch_n", "fb_switch_p"]
 )
 
 VALUE_LINE = re.compile(r"^\s*(@\S+?\[(\w+)\])\s*=\s*(\S+)\s*$")
@@ -166,11 +166,13 @@ def amplifier_nets(found, top=TOP):
         if cascodes:
             nets[f"unit{bit}"] = single((other_end(device, steer) for device in cascodes), f"unit node of bit {bit}")
 
-    # the fast range's switched source nodes
-    switches = [device for device in pmos if device.gate == nets["fast_b"] and SUPPLY in channel(device)]
-    if switches:
-        nets["fast_driver_source"] = single((other_end(device, SUPPLY) for device in switches),
-                                            "fast driver source")
+    # the fast range's switched nodes: the added driver's gate, the sink's source, Rz's middle
+    pullups = [device for device in pmos if device.gate == nets["fast"] and SUPPLY in channel(device)]
+    if pullups:
+        nets["fast_gate"] = single((other_end(device, SUPPLY) for device in pullups), "fast driver gate")
+    gates = [device for device in pmos if device.gate == nets["fast_b"] and OUTPUT in channel(device)]
+    if gates:
+        nets["rz_mid"] = single((other_end(device, OUTPUT) for device in gates), "middle of Rz")
     switches = [device for device in nmos if device.gate == nets["fast"] and GROUND in channel(device)]
     if switches:
         nets["fast_sink_source"] = single((other_end(device, GROUND) for device in switches), "fast sink source")
@@ -227,14 +229,16 @@ def role_rules(nets):
         # second stage
         ("stage2_driver", "pmos", "o1", ("out", "vdd")),
         ("stage2_sink", "nmos", "nbias", ("out", "vss")),
-        ("fast_driver", "pmos", "o1", ("out", "fast_driver_source")),
+        ("fast_driver", "pmos", "fast_gate", ("out", "vdd")),
         ("fast_sink", "nmos", "nbias", ("out", "fast_sink_source")),
-        ("fast_driver_switch", "pmos", "fast_b", ("fast_driver_source", "vdd")),
+        ("fast_driver_gate_p", "pmos", "fast_b", ("o1", "fast_gate")),
+        ("fast_driver_gate_n", "nmos", "fast", ("o1", "fast_gate")),
+        ("fast_driver_pullup", "pmos", "fast", ("fast_gate", "vdd")),
         ("fast_sink_switch", "nmos", "fast", ("fast_sink_source", "vss")),
-        ("fast_driver_hold", "pmos", "fast", ("fast_driver_source", "out")),
         ("fast_sink_hold", "pmos", "fast", ("fast_sink_source", "out")),
-        ("fast_driver_hold_n", "nmos", "fast_b", ("fast_driver_source", "out")),
         ("fast_sink_hold_n", "nmos", "fast_b", ("fast_sink_source", "out")),
+        ("rz_gate_p", "pmos", "fast_b", ("rz_mid", "out")),
+        ("rz_gate_n", "nmos", "fast", ("rz_mid", "out")),
     ]
     known = []
     for name, polarity, gate, ends in rules:

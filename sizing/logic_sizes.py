@@ -139,4 +139,10 @@ SIZES = [
     {"cell": "lvlshift", "device": "xbit_mon.xmout_p", "model": "sg13_hv_pmos", "w_um": 2.0, "l_um": 0.4, "ng": 1, "reason": "0.2 pF in 5 ns at ss_hot"},
     {"cell": "lvlshift", "device": "xbit_mon.xmout_b_n", "model": "sg13_hv_nmos", "w_um": 1.0, "l_um": 0.45, "ng": 1, "reason": "0.2 pF in 5 ns at ss_hot"},
     {"cell": "lvlshift", "device": "xbit_mon.xmout_b_p", "model": "sg13_hv_pmos", "w_um": 2.0, "l_um": 0.4, "ng": 1, "reason": "0.2 pF in 5 ns at ss_hot"},
+    {"cell": "lvlshift", "device": "xmramp_v_p", "model": "sg13_hv_pmos", "w_um": 0.6, "l_um": 25.8, "ng": 1, "reason": "fastv rise, 3 us into 1.7 pF"},
+    {"cell": "lvlshift", "device": "xmramp_v_n", "model": "sg13_hv_nmos", "w_um": 0.3, "l_um": 48.0, "ng": 1, "reason": "fastv fall, 3 us into 1.7 pF"},
+    {"cell": "lvlshift", "device": "xcramp_v", "model": "cap_cmim", "w_um": 31.6, "l_um": 31.6, "ng": 1, "reason": "1.5 pF beside 0.2 pF of gate"},
+    {"cell": "lvlshift", "device": "xmramp_vb_p", "model": "sg13_hv_pmos", "w_um": 0.6, "l_um": 25.8, "ng": 1, "reason": "fastvb rise, 3 us into 1.35 pF"},
+    {"cell": "lvlshift", "device": "xmramp_vb_n", "model": "sg13_hv_nmos", "w_um": 0.3, "l_um": 48.0, "ng": 1, "reason": "fastvb fall, 3 us into 1.35 pF"},
+    {"cell": "lvlshift", "device": "xcramp_vb", "model": "cap_cmim", "w_um": 28.3, "l_um": 28.3, "ng": 1, "reason": "1.2 pF beside 0.15 pF of gate"},
 ]

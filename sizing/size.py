@@ -4,7 +4,9 @@
 import argparse
 import csv
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import fit  # noqa: E402
+import loop as stage_loop  # noqa: E402
 from sim import ngspice  # noqa: E402
 from logic_sizes import SIZES as LOGIC_SIZES  # noqa: E402
 
@@ -92,24 +95,35 @@ RPPD_HEAD = 17.5          # ohm at each end of a 2 um wide rppd
 RZ_WIDTH = 2.0
 GM_TOLERANCE_PCT = 3.0
 
-# Fast range: added driver and sink sections for a 20 pF ADC driver, with 10 pF
-# allowed too. Cc and Rz stay as the normal range sets them.
-FAST_LOADS = (20e-12, 10e-12)
+# Fast range: added driver and sink sections for a 20 pF ADC driver, with every
+# load down to 10 pF. The added driver is switched at its gate and the sink at
+# its source, and a gate across part of Rz moves the nulling zero up with gm6.
 FAST_UGF_ROW = 8e6
 FAST_PM_ROW = 55.0
-FAST_MAX_FINGERS = 18
-# The loop model leaves out the fold nodes and the pair drains. At ff_hot in the
-# normal range the openloop bench read 58.3 deg at 6.95 MHz against the model's
-# 67.0, which one pole near 45 MHz accounts for. That lag is small at the normal
-# range's UGF and about three times larger at the fast range's, so the fast
-# sections are sized with it in the loop.
-EXCESS_POLE = 2 * math.pi * 45e6
-# Source switches of the added sections, sized per uA of the section current for
-# a drop of a few mV, so that the sections run near the first ones' density
-SWITCH_WIDTH_PER_UA = {PMOS: 1.2, NMOS: 0.4}
-SWITCH_LENGTH = 0.45
-HOLD_LENGTH = 4.0
+# The stage 1 runs simulate the schematic core. Against it the drawn core lost
+# 2.3 deg at 7.3 MHz (ff_hot) and 5.4 deg at 20.2 MHz (ss_cold) in the fast
+# range's deck, as one pole near 210 MHz would, so the sizes are chosen with
+# that pole in stage 1 and 3 deg kept for stage 2's own drawing.
+EXTRACTED_CORE_POLE = 210e6
+FAST_PM_BUDGET = FAST_PM_ROW + 3.0
+FAST_SUPPLY_BUDGET = 350e-6
+FAST_FINGERS = range(9, 19)
+RZ_SHORT_SHARES = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+MODEL_LOADS = tuple(load * 1e-12 for load in range(10, 21))
+BENCH_LOADS = (20e-12, 14e-12, 10e-12)
 FAST_INPUT_LEVELS = (1.4, 2.0)
+# Rz gate at most a twentieth of the remaining Rz at ss_cold with out at 2.0 V,
+# where only its PMOS half conducts
+RZ_GATE_RATIO = 20
+# driver gate switch: its resistance with the added gate above 400 MHz
+DRIVER_GATE_POLE = 400e6
+MODEL_AGREEMENT_DEG = 3.0
+SWITCH_WIDTH_PER_UA = {NMOS: 0.4}
+SWITCH_LENGTH = 0.45
+# Holds and the pull-up are weak, because during a range change each is still
+# on while the switch beside it turns on.
+HOLD_LENGTH = 4.0
+PULLUP_LENGTH = 10.0
 DVDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 ITERATIONS = 4
 V_PMOS_UNIT = 0.3
@@ -318,61 +332,143 @@ def compensation(model, devices):
     return high
 
 
-def fast_loop(model, devices, cc, added):
-    """Fast range UGF and PM at every corner and load, with this many added driver fingers."""
-    section = added / fingers(devices["driver"].width, 10)
-    return {(corner, load): loop(model, devices, corner, cc, section, load, EXCESS_POLE)[:2]
-            for corner in CORNERS for load in FAST_LOADS}
+def present_stage2():
+    """Sizes in the stage 2 cell now, which the stage 1 runs simulate."""
+    text = (ROOT / "cells" / "stage2.sp").read_text()
+    found = {}
+    for name in ("XM6F", "XG6FP", "XZP", "XRZA", "XRZB"):
+        match = re.search(rf"^{name}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u(?:\s+ng=(\d+))?", text,
+                          re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SizingError(f"cells/stage2.sp has no {name} with w and l")
+        found[name.lower()] = (float(match.group(1)), float(match.group(2)), int(match.group(3) or 1))
+    return found
 
 
-def fast_range(model, devices, values):
-    """Added sections with the best worst-case phase margin of the fast range.
+def nulling_resistance(model, devices):
+    return RZ_FACTOR / model.gm(devices["driver"], "tt")
 
-    More fingers lift the UGF with 20 pF at the hot corners, and they also push
-    it with 10 pF at ss_cold further into the excess lag, so the phase margin
-    falls as the UGF rises and no count may meet both rows.
+
+def rz_length(resistance):
+    return round((resistance - 2 * RPPD_HEAD) / RPPD_SHEET * RZ_WIDTH, 1)
+
+
+def stage_one(rundir):
+    """Stage 1's transfer and stage 2's operating points at the five corners, in parallel."""
+    def one(corner):
+        folder = Path(rundir) / f"stage1_{corner}"
+        try:
+            figures = dict(ngspice.run(stage_loop.deck(ngspice.header(corner)), folder, name="stage1"))
+            return corner, stage_loop.read_corner(folder, figures)
+        except (ngspice.SimError, stage_loop.LoopError) as error:
+            raise SizingError(f"stage 1 run at {corner}: {error}") from error
+
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        return dict(pool.map(one, CORNERS))
+
+
+def gate_scales(corners, present, section, keep_length):
+    """Widths of the Rz gate and the driver's gate switch against the present ones."""
+    cold = corners["ss_cold"]
+    point = cold.points
+    conductance = point["xzp", "gds", "high", 1] + point["xzn", "gds", "high", 1]
+    rz_gate = RZ_GATE_RATIO / stage_loop.rz(cold, keep_length) / conductance
+    driver_gate = 0.0
+    for corner in corners.values():
+        for tag in stage_loop.TAGS:
+            point = corner.points
+            gate = sum(point["xm6f", key, tag, 1] for key in ("cgg", "cgsol", "cgdol")) * section
+            conductance = point["xg6fp", "gds", tag, 1] + point["xg6fn", "gds", tag, 1]
+            driver_gate = max(driver_gate, 2 * math.pi * DRIVER_GATE_POLE * gate / conductance)
+    return rz_gate, driver_gate
+
+
+def loop_figures(corners, stage2_for, fast, loads, lag=None):
+    """UGF and PM of the loop model at every corner, input level and load."""
+    found = {}
+    for name, corner in corners.items():
+        stage2 = stage2_for(corner)
+        for tag, level in stage_loop.TAGS.items():
+            for load in loads:
+                gain = stage_loop.network(corner, tag, fast, stage2, load, lag)
+                try:
+                    found[name, load, level] = stage_loop.margins(corner.frequency, gain)
+                except stage_loop.LoopError as error:
+                    raise SizingError(f"loop model at {name}, {level} V, {load * 1e12:g} pF: {error}") from error
+    return found
+
+
+def fast_range(model, devices, values, corners):
+    """Added sections and the shorted part of Rz with the highest worst UGF.
+
+    A candidate must keep the fast range's phase margin budget at every
+    corner, input level and load from 10 to 20 pF, and the fast range's supply
+    within its budget. A larger section lifts the UGF with 20 pF, and a larger
+    shorted part of Rz moves the zero up with it, so that the light load does
+    not cross where stage 1 lags.
     """
-    cc = values["cc"]
-    candidates = {added: fast_loop(model, devices, cc, added) for added in range(1, FAST_MAX_FINGERS + 1)}
-    added = max(candidates, key=lambda count: min(pm for _, pm in candidates[count].values()))
+    present = present_stage2()
     driver_fingers = fingers(devices["driver"].width, 10)
-    section = added / driver_fingers
-    chosen = candidates[added]
-    result = {
-        "fingers": added,
-        "units": round(devices["sink_units"] * added / driver_fingers),
-        "section": section,
-        "current": devices["driver"].current * section,
-        "ugf_worst": min(ugf for ugf, _ in chosen.values()),
-        "pm_worst": min(pm for _, pm in chosen.values()),
-        "loop": chosen,
-        "candidates": {count: (min(u for u, _ in found.values()), min(p for _, p in found.values()))
-                       for count, found in candidates.items()},
-    }
-    result["idd"] = values["idd"] + result["current"]
-    return result
+    resistance = nulling_resistance(model, devices)
+    candidates = {}
+    for count in FAST_FINGERS:
+        section = count / present["xm6f"][2]
+        current = devices["driver"].current * count / driver_fingers
+        for share in RZ_SHORT_SHARES:
+            keep, short = rz_length(resistance * (1 - share)), rz_length(resistance * share)
+            rz_gate, driver_gate = gate_scales(corners, present, section, keep)
+
+            def stage2_for(corner, section=section, keep=keep, short=short, rz_gate=rz_gate,
+                           driver_gate=driver_gate):
+                return stage_loop.Stage2(section, stage_loop.rz(corner, keep) + stage_loop.rz(corner, short),
+                                         stage_loop.rz(corner, short), rz_gate, driver_gate)
+
+            fast = loop_figures(corners, stage2_for, 1, MODEL_LOADS, EXTRACTED_CORE_POLE)
+            normal = loop_figures(corners, stage2_for, 0, (CL,), EXTRACTED_CORE_POLE)
+            candidates[count, share] = {
+                "fingers": count, "share": share, "keep_length": keep, "short_length": short,
+                "rz_gate": rz_gate, "driver_gate": driver_gate, "current": current,
+                "idd": values["idd"] + current, "fast": fast, "normal": normal,
+                "ugf_worst": min(ugf for ugf, _ in fast.values()),
+                "pm_worst": min(pm for _, pm in fast.values()),
+                "normal_pm_worst": min(pm for _, pm in normal.values()),
+            }
+    feasible = [c for c in candidates.values()
+                if c["pm_worst"] >= FAST_PM_BUDGET and c["idd"] <= FAST_SUPPLY_BUDGET]
+    if feasible:
+        chosen = max(feasible, key=lambda c: (round(c["ugf_worst"], -4), -c["fingers"], c["pm_worst"]))
+    else:
+        chosen = max(candidates.values(), key=lambda c: c["pm_worst"])
+    chosen["present"] = present
+    chosen["units"] = round(devices["sink_units"] * chosen["fingers"] / driver_fingers)
+    chosen["candidates"] = candidates
+    chosen["feasible"] = bool(feasible)
+    return chosen
 
 
-def fast_bench(rundir):
-    """ngspice's fast range loop gain at the five corners, on the schematic cells."""
+def bench_loops(rundir, bench, cases):
+    """ngspice's loop gain deck at the five corners on the schematic cells, in parallel."""
     files = ["bias", "stage1", "trimdac", "core", "stage2", "testnet", "shifter", "dvdd_detect",
              "lvlshift", "majtrim"]
-    body = "\n".join(ngspice.bench_body(ROOT / "benches" / "fast_openloop.sp"))
+    body = "\n".join(ngspice.bench_body(ROOT / "benches" / f"{bench}.sp"))
     includes = "\n".join(f".include {ROOT / 'cells' / name}.sp" for name in files)
-    cases = [(load, level) for level in FAST_INPUT_LEVELS for load in FAST_LOADS]
-    found = {}
-    for corner in CORNERS:
-        deck = (f"Majtrim fast range loop gain\n{ngspice.header(corner)}.param dvdd={DVDD[corner]}\n"
+
+    def one(corner):
+        deck = (f"Majtrim loop gain\n{ngspice.header(corner)}.param dvdd={DVDD[corner]}\n"
                 f".option rshunt=1e12 abstol=1e-10\n{includes}\n{body}\n.end\n")
         try:
-            figures = ngspice.as_dict(ngspice.run(deck, Path(rundir) / f"fast_{corner}", name="fast"))
+            figures = ngspice.as_dict(ngspice.run(deck, Path(rundir) / f"{bench}_{corner}", name=bench))
         except ngspice.SimError as error:
-            raise SizingError(f"fast range loop at {corner}: {error}") from error
+            raise SizingError(f"{bench} at {corner}: {error}") from error
         ugf, pm = figures.get("ugf_mhz", []), figures.get("pm_deg", [])
         if len(ugf) != len(cases) or len(pm) != len(cases):
-            raise SizingError(f"fast range loop at {corner} printed {ugf} MHz and {pm} deg")
-        for (load, level), u, p in zip(cases, ugf, pm):
-            found[corner, load, level] = (u * 1e6, p)
+            raise SizingError(f"{bench} at {corner} printed {ugf} MHz and {pm} deg")
+        return {(corner, load, level): (u * 1e6, p) for (load, level), u, p in zip(cases, ugf, pm)}
+
+    found = {}
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        for result in pool.map(one, CORNERS):
+            found.update(result)
     return found
 
 
@@ -489,7 +585,7 @@ OUTSIDE = 1e3
 BOUNDS = [(0.06, 0.30), (0.08, 0.30), (1.0, 7.0)]
 
 
-def optimise(model):
+def optimise(model, previous=None):
     cache = {}
 
     def evaluate(x):
@@ -513,20 +609,33 @@ def optimise(model):
         values = constraints(values)
         return np.array([values[key] * SCALE[key] for key in SCALE])
 
-    best = None
-    for start_m in range(1, 8):
-        x0 = np.array([0.13, 0.18, float(start_m)])
+    # The error is flat near its minimum. With a loose ftol SLSQP stopped short
+    # of it, at a point that moved with the host's floating point, so the
+    # tolerance is tight and each pass also starts from the last.
+    starts = [np.array([0.13, 0.18, float(start_m)]) for start_m in range(1, 8)]
+    if previous is not None:
+        starts.append(np.array(previous, dtype=float))
+    results = []
+    for x0 in starts:
         result = minimize(objective, x0, method="SLSQP", bounds=BOUNDS,
                           constraints=[{"type": "ineq", "fun": constraint}],
-                          options={"maxiter": 200, "ftol": 1e-10})
+                          options={"maxiter": 500, "ftol": 1e-14})
         feasible = bool(np.all(constraint(result.x) >= -1e-6))
-        print(f"start m={start_m}: V1={result.x[0]:.4f} V5={result.x[1]:.4f} m={result.x[2]:.3f} "
+        print(f"start m={x0[2]:.3f}: V1={result.x[0]:.4f} V5={result.x[1]:.4f} m={result.x[2]:.3f} "
               f"error={result.fun:.5f} feasible={feasible}")
-        if feasible and (best is None or result.fun < best.fun):
-            best = result
-    if best is None:
+        if feasible:
+            results.append(result)
+    if not results:
         raise SizingError("no start gave a feasible design")
-    return best.x
+
+    # V5 barely moves the error while the gain is above its target, so starts
+    # end level to the last digits at different V5. Of those, the one nearest
+    # the last pass is kept.
+    lowest = min(result.fun for result in results)
+    level = [result for result in results if result.fun <= lowest * (1 + 1e-7)]
+    if previous is None:
+        return level[0].x
+    return min(level, key=lambda result: float(np.sum((result.x - previous) ** 2))).x
 
 
 # Sizes table
@@ -590,16 +699,21 @@ def table_rows(model, devices, values, fast):
     row("stage2", "xm6f", PMOS, round(finger * fast["fingers"], 2), driver.length, fast["fingers"],
         f"added driver, {fast['fingers']} fingers")
     units("stage2", "xm7f", fast["units"], f"added sink, {fast['units']} units")
-    current_ua = fast["current"] * 1e6
-    for name, dev_model, reason in (("xs6f", PMOS, "source switch, a few mV"),
-                                    ("xs7f", NMOS, "source switch, a few mV")):
-        width = SWITCH_WIDTH_PER_UA[dev_model] * current_ua
-        count = fingers(width, 10)
-        row("stage2", name, dev_model, snap(width, count), SWITCH_LENGTH, count, reason)
-    for name in ("xh6f", "xh7f"):
-        row("stage2", name, PMOS, 1, SWITCH_LENGTH, 1, "source hold at out")
-    for name in ("xh6fn", "xh7fn"):
-        row("stage2", name, NMOS, 0.3, HOLD_LENGTH, 1, "source hold, out near vss, weak")
+    width = SWITCH_WIDTH_PER_UA[NMOS] * fast["current"] * 1e6
+    row("stage2", "xs7f", NMOS, snap(width, fingers(width, 10)), SWITCH_LENGTH, fingers(width, 10),
+        "source switch, a few mV")
+    row("stage2", "xh7f", PMOS, 0.3, HOLD_LENGTH, 1, "source hold at out, weak")
+    row("stage2", "xh7fn", NMOS, 0.3, HOLD_LENGTH, 1, "source hold, out near vss, weak")
+
+    # gate switches, PMOS twice the NMOS because out and o1 sit high
+    present = fast["present"]
+    for name, scale, reason in (("xg6f", fast["driver_gate"], "gate switch, pole above 400 MHz"),
+                                ("xz", fast["rz_gate"], "Rz gate, a twentieth of the rest at ss_cold")):
+        width = max(2.0, math.ceil(present[f"{name}p"][0] * scale))
+        row("stage2", f"{name}p", PMOS, width, SWITCH_LENGTH, fingers(width, 10), reason)
+        width = max(1.0, math.ceil(width / 2))
+        row("stage2", f"{name}n", NMOS, width, SWITCH_LENGTH, fingers(width, 10), reason)
+    row("stage2", "xu6f", PMOS, 0.3, PULLUP_LENGTH, 1, "holds the added gate at vdd, weak")
 
     # fixed by rule
     row("bias", "xmb4", NMOS, 1, 2, 1, "ncas stack, about two Vgs")
@@ -623,9 +737,12 @@ def table_rows(model, devices, values, fast):
     # passives
     side = round(math.sqrt(values["cc"] / CMIM_DENSITY) * 1e6, 1)
     row("stage2", "xcc", "cap_cmim", side, side, 1, f"Cc {values['cc'] * 1e12:.2f} pF, PM at every corner")
-    rz = RZ_FACTOR / model.gm(driver, "tt")
-    length = round((rz - 2 * RPPD_HEAD) / RPPD_SHEET * RZ_WIDTH, 1)
-    row("stage2", "xrz", "rppd", RZ_WIDTH, length, 1, f"Rz {rz:.0f} ohm, {RZ_FACTOR}/gm6")
+    rz = nulling_resistance(model, devices)
+    share = fast["share"]
+    row("stage2", "xrza", "rppd", RZ_WIDTH, fast["keep_length"], 1,
+        f"Rz {rz:.0f} ohm, {RZ_FACTOR}/gm6, {1 - share:.2f} of it kept")
+    row("stage2", "xrzb", "rppd", RZ_WIDTH, fast["short_length"], 1,
+        f"{share:.2f} of Rz, shorted in the fast range")
     row("bias", "xrb", "rppd", 0.5, 20, 1, "nbias filter, about 10 kohm")
     return rows
 
@@ -673,8 +790,9 @@ def main(argv=None):
 
     # Iterate against ngspice: each pass corrects a device's local KP at each corner
     # by the square of its gm error and sizes again.
+    variables = None
     for attempt in range(1, ITERATIONS + 1):
-        variables = optimise(model)
+        variables = optimise(model, variables)
         devices = build(model, variables)
         values = figures(model, devices)
         points = compare(model, devices, args.rundir, CORNERS)
@@ -698,32 +816,55 @@ def main(argv=None):
         print(f"  {point['device']:9s} {point['corner']:8s} {point['gm_predicted_us']:10.2f} "
               f"{point['gm_ngspice_us']:11.2f} {point['error_pct']:6.2f}%")
 
-    fast = fast_range(model, devices, values)
-    print("fast range, added driver fingers: worst UGF and PM over both loads and the five corners")
-    for count, (ugf, pm) in fast["candidates"].items():
-        mark = " <- chosen" if count == fast["fingers"] else ""
-        print(f"  {count:2d} fingers: {ugf / 1e6:6.2f} MHz {pm:5.1f} deg{mark}")
-    print(f"  added sink {fast['units']} units, section {fast['section']:.3f}, idd {fast['idd'] * 1e6:.1f} uA")
-    misses = []
+    corners = stage_one(args.rundir)
+    fast = fast_range(model, devices, values, corners)
+    print("fast range: worst UGF and PM of the loop model with the drawn core's pole, over the five corners, "
+          "every load from 10 to 20 pF")
+    for (count, share), candidate in fast["candidates"].items():
+        mark = " <- chosen" if candidate is fast else ""
+        print(f"  {count:2d} fingers, {share:.2f} of Rz shorted: {candidate['ugf_worst'] / 1e6:6.2f} MHz "
+              f"{candidate['pm_worst']:5.1f} deg, normal range {candidate['normal_pm_worst']:5.1f} deg, "
+              f"idd {candidate['idd'] * 1e6:5.1f} uA{mark}")
+    print(f"  added sink {fast['units']} units, idd {fast['idd'] * 1e6:.1f} uA by the model")
+    if not fast["feasible"]:
+        print(f"  no candidate keeps {FAST_PM_BUDGET:g} deg within {FAST_SUPPLY_BUDGET * 1e6:g} uA; "
+              "the one with the best phase margin is taken")
     if fast["ugf_worst"] < FAST_UGF_ROW:
-        misses.append(f"UGF {fast['ugf_worst'] / 1e6:.2f} MHz against {FAST_UGF_ROW / 1e6:g}")
-    if fast["pm_worst"] < FAST_PM_ROW:
-        misses.append(f"PM {fast['pm_worst']:.1f} deg against {FAST_PM_ROW:g}")
-    if misses:
-        print("  the fast range misses by the loop model: " + ", ".join(misses))
+        print(f"  the fast range's UGF is {fast['ugf_worst'] / 1e6:.2f} MHz by the loop model, "
+              f"against {FAST_UGF_ROW / 1e6:g}")
 
     logic = [{**row, "w_um": f"{row['w_um']:g}", "l_um": f"{row['l_um']:g}"} for row in LOGIC_SIZES]
     write_table(table_rows(model, devices, values, fast) + logic, args.out, command)
-    measured = fast_bench(args.rundir)
+
+    # the model of the cells as they are, beside ngspice's own loop decks on them
+    present = fast["present"]
+    keep, short = present["xrza"][1], present["xrzb"][1]
+
+    def stage2_now(corner):
+        return stage_loop.Stage2(1.0, stage_loop.rz(corner, keep) + stage_loop.rz(corner, short),
+                                 stage_loop.rz(corner, short))
+
+    fast_cases = [(load, level) for level in FAST_INPUT_LEVELS for load in BENCH_LOADS]
+    normal_cases = [(CL, level) for level in FAST_INPUT_LEVELS]
+    compared = []
+    for name, bench, fast_bit, cases in (("fast_loop", "fast_openloop", 1, fast_cases),
+                                         ("normal_loop", "openloop", 0, normal_cases)):
+        modelled = loop_figures(corners, stage2_now, fast_bit, sorted({load for load, _ in cases}))
+        measured = bench_loops(args.rundir, bench, cases)
+        for key, (ugf, pm) in measured.items():
+            compared.append((name, key, modelled[key], (ugf, pm)))
+    worst = max(abs(model_pm - pm) for _, _, (_, model_pm), (_, pm) in compared)
+    print(f"loop model against ngspice on the cells as they are: phase margins within {worst:.2f} deg")
+
     with open(args.report, "w", newline="") as handle:
         handle.write(f"# Generated by sizing/size.py, do not edit by hand. Command: {command}\n")
         handle.write("# " + " ".join(f"{key}={values[key]:.6g}" for key in sorted(values)) + "\n")
-        handle.write("# fast_loop lines: the loop model beside ngspice's fast_openloop deck on the schematic cells\n")
+        handle.write("# fast_loop and normal_loop lines: the loop model beside ngspice's fast_openloop and "
+                     "openloop decks on the schematic cells\n")
         handle.write(f"# fast range: {fast['fingers']} added driver fingers, {fast['units']} added sink units, "
-                     f"idd {fast['idd'] * 1e6:.1f} uA by the model\n")
-        for (corner, load, level), (ugf, pm) in measured.items():
-            model_ugf, model_pm = fast["loop"][corner, load]
-            handle.write(f"# fast_loop corner={corner} load_pf={load * 1e12:g} input_v={level} "
+                     f"{fast['share']:.2f} of Rz shorted, idd {fast['idd'] * 1e6:.1f} uA by the model\n")
+        for name, (corner, load, level), (model_ugf, model_pm), (ugf, pm) in compared:
+            handle.write(f"# {name} corner={corner} load_pf={load * 1e12:g} input_v={level} "
                          f"ugf_model_mhz={model_ugf / 1e6:.3f} ugf_ngspice_mhz={ugf / 1e6:.3f} "
                          f"pm_model_deg={model_pm:.2f} pm_ngspice_deg={pm:.2f}\n")
         writer = csv.DictWriter(handle, fieldnames=list(points[0]))
@@ -731,6 +872,9 @@ def main(argv=None):
         for point in points:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
                              for key, value in point.items()})
+    if worst > MODEL_AGREEMENT_DEG:
+        raise SizingError(f"the loop model reads a phase margin {worst:.2f} deg off ngspice, "
+                          f"more than {MODEL_AGREEMENT_DEG:g}")
     return 0
 
 

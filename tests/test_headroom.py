@@ -16,8 +16,8 @@ from sim import ngspice  # noqa: E402
 from test_netlist import CELLS, FLAT_CORE, LEAVES, flat, schematic  # noqa: E402
 
 SWITCHES = {f"xdut.xcore.x2.xm{side}{bit}" for side in "ab" for bit in "012345h"}
-RANGE_SWITCHES = ({f"xdut.xstage2.x{kind}{section}f" for kind in "sh" for section in "67"}
-                  | {f"xdut.xstage2.xh{section}fn" for section in "67"})
+RANGE_SWITCHES = {f"xdut.xstage2.{name}" for name in
+                  ("xg6fp", "xg6fn", "xu6f", "xs7f", "xh7f", "xh7fn", "xzp", "xzn")}
 SECTIONS = {"xdut.xstage2.xm6f", "xdut.xstage2.xm7f"}
 
 
@@ -35,7 +35,7 @@ def test_flat_core_leaves_out_switches_and_dummies():
     found = flat()
     kept = headroom.analog_devices(found)
     dropped = [device for device in found if device.name.startswith(headroom.ANALOG) and device not in kept]
-    assert len(dropped) == 14 + 2 + 6
+    assert len(dropped) == 14 + 2 + 8
     assert sum(device.drain == device.gate == device.source == "0" for device in dropped) == 2
     assert not any(device.name.startswith("xdut.xshift.") for device in kept)
 
@@ -46,7 +46,7 @@ def test_normal_range_leaves_out_the_added_sections():
     normal, fast = headroom.range_devices(schematic())
     assert {device.name for device in fast} - {device.name for device in normal} == SECTIONS
     assert {"xdut.xstage2.xm6", "xdut.xstage2.xm7"} <= {device.name for device in normal}
-    assert headroom.switched_nodes(schematic()) == {"xdut.xstage2.s6f", "xdut.xstage2.s7f"}
+    assert headroom.switched_nodes(schematic()) == {"xdut.xstage2.g6f", "xdut.xstage2.s7f", "xdut.xstage2.mid"}
 
 
 def test_flat_core_has_the_same_sections():
@@ -62,7 +62,7 @@ def test_sections_are_found_by_their_nets():
     normal, fast = headroom.range_devices(renamed)
     sections = [device for device in fast if device not in normal]
     assert sorted((device.gate, device.source) for device in sections) == [
-        ("xdut.nbias", "xdut.xstage2.s7f"), ("xdut.o1", "xdut.xstage2.s6f")]
+        ("xdut.nbias", "xdut.xstage2.s7f"), ("xdut.xstage2.g6f", "vdd")]
 
 
 def test_missing_range_enable_fails():
@@ -73,7 +73,7 @@ def test_missing_range_enable_fails():
 
 def test_sections_missing_from_their_switched_nodes_fail():
     found = [device for device in schematic() if device.name not in SECTIONS]
-    with pytest.raises(MeasureError, match="s6f"):
+    with pytest.raises(MeasureError, match="g6f"):
         headroom.range_devices(found)
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -73,6 +74,33 @@ def test_switch_drops_within_the_bound(tmp_path):
     assert run(tmp_path, drop6="40m", drop7="40m", hold7="3m")["held_ok"] == [1, 1]
 
 
+# comparator stays, first run only: out at vdd, then at vss
+
+def test_comparator_stays_reach_each_rail(tmp_path):
+    run(tmp_path)
+    found = re.findall(r"comparator mode at (vdd|vss): out (\S+) V", (tmp_path / "run.log").read_text())
+    assert [rail for rail, _ in found] == ["vdd", "vss"]
+    assert [float(out) for _, out in found] == pytest.approx([3.3, 0], abs=1e-6)
+
+
+def test_source_left_above_vss_in_comparator_mode(tmp_path):
+    # a hold on its PMOS half alone stops about a threshold above out
+    assert run(tmp_path, floor7="1.1")["held_ok"] == [0, 1]
+
+
+def test_gate_let_go_in_comparator_mode(tmp_path):
+    assert run(tmp_path, sag6="1.1")["held_ok"] == [0, 1]
+
+
+def test_source_left_below_vdd_in_comparator_mode(tmp_path):
+    assert run(tmp_path, ceiling7="2.2")["held_ok"] == [0, 1]
+
+
+def test_hold_error_near_the_bound_in_comparator_mode(tmp_path):
+    assert run(tmp_path, floor7="4m")["held_ok"] == [1, 1]
+    assert run(tmp_path, floor7="6m")["held_ok"] == [0, 1]
+
+
 # runs that must fail
 
 def test_output_still_moving(tmp_path):
@@ -81,6 +109,10 @@ def test_output_still_moving(tmp_path):
 
 def test_range_bit_that_never_arrives(tmp_path):
     assert "fastv sits at 0 V in stay 2" in failure(tmp_path, stuck="1")
+
+
+def test_comparator_mode_that_never_opens_the_loop(tmp_path):
+    assert "at the end of the comparator stay at vdd" in failure(tmp_path, stuck_cmp="1")
 
 
 def test_missing_cells(tmp_path):

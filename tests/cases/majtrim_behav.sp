@@ -1,7 +1,7 @@
 * Behavioural stand-in for majtrim, for tests only
 
 .subckt majtrim vdd vss dvdd ibias inp out sense tout atest code5 code4 code3 code2 code1 code0 cmp mon fast
-+ params: offset=0.7m step=0.26m gbw=5meg ratio=1.398 gain=1e7 fast_offset=0 fast_tau=1u
++ params: offset=0.7m step=0.26m gbw=5meg ratio=1.398 gain=1e7 fast_offset=0 fast_slope=0 fast_tau=1u
 
 * register inputs
 Bbit5 b5 vss v = 0.5 + 0.5*tanh(50*(v(code5, vss) - 0.5*v(dvdd, vss)))
@@ -19,8 +19,9 @@ Bfast bfast vss v = 0.5 + 0.5*tanh(50*(v(fast, vss) - 0.5*v(dvdd, vss)))
 Bcode code vss v = 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)
 Btrim trim vss v = {offset} + v(range) + (v(code) - 31.5)*{step} - 0.5*{step}*v(bcmp)
 
-* the fast range adds fast_offset, which settles with fast_tau after a range change
-Bchange change vss v = {fast_offset}*v(bfast)
+* the fast range adds fast_offset and fast_slope times the input's distance
+* from 1.7 V, which settle with fast_tau after a range change or an input step
+Bchange change vss v = ({fast_offset} + {fast_slope}*(v(inp, vss) - 1.7))*v(bfast)
 Rrange change range 1k
 Crange range vss {fast_tau/1k}
 
