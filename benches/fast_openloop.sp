@@ -29,14 +29,28 @@ rfast drivefast fast 1k
 vprobe sense out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
+* Newton starts at the input level and with the dvdd detector near ground, as
+* in the trim bench. On the schematic core at ss_cold it still found no point,
+* and ngspice's transient start with its default steps failed for two of the
+* twelve analyses; at 10 ns steps over 20 us it finished for all of them.
+.nodeset v(out)=1.4 v(xdut.inn)=1.4
+.nodeset v(xdut.xshift.xdetect.detect)=0 v(xdut.xshift.xdetect.detect_b)={vdd} v(xdut.xshift.hold)=0
+
 .control
+optran 1 1 1 10n 20u 0
+
 * Each case has its own measure names, because a failed measure keeps the
-* value of an earlier one with the same name.
+* value of an earlier one with the same name. An analysis that fails leaves
+* the last case's plot current, so every plot goes before each case, and a
+* case that measures nothing stops the deck.
 set levels = ( 1.4 1.4 1.4 2.0 2.0 2.0 )
 set loads = ( 20p 14p 10p 20p 14p 10p )
 set cases = ( c20_low c14_low c10_low c20_high c14_high c10_high )
 foreach index 1 2 3 4 5 6
   set case = $cases[$index]
+  destroy all
+  let ugf_mhz = -1
+  let pm = -1
   alter vsource dc = $levels[$index]
   alter cload = $loads[$index]
 
@@ -59,6 +73,10 @@ foreach index 1 2 3 4 5 6
   meas ac phase_{$case} find loop_deg at=ugf_{$case}
   let ugf_mhz = ugf_{$case}/1e6
   let pm = 180 + phase_{$case}
+  if ugf_mhz < 0
+    echo "fast_openloop: no crossing measured for case $case"
+    quit 1
+  end
   wrdata loop_{$case}.txt loop_db loop_deg
   echo "case $case: load $loads[$index] F, input $levels[$index] V"
   echo "ugf_mhz = $&ugf_mhz"

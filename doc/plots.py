@@ -94,6 +94,7 @@ PLOT_RUNS = {
     "step": ("step",),
     "fast_loop_gain": ("fast_openloop",),
     "fast_step": ("fast_step",),
+    "large_step": ("step", "fast_step"),
 }
 
 
@@ -381,12 +382,12 @@ def plot_fast_loop_gain(runs):
     for corner in run.corners:
         folder = run.data(corner)
         color = None
-        for case, load, style in (("c20_low", "20 pF", "-"), ("c10_low", "10 pF", "--")):
+        for case, load, style in (("c20_low", "20 pF", "-"), ("c14_low", "14 pF", "-."), ("c10_low", "10 pF", "--")):
             ugf_mhz, pm_deg = fast_case_figures(folder / "run.log", case)
             label = f"{corner}, {load}"
             color = loop_curve(axes, *read_loop(folder / f"loop_{case}.txt"), ugf_mhz, pm_deg, label, f"{run.label} {corner}",
                                style, color)
-    finish_loop(axes, "Loop gain in the fast range, 20 pF (solid) and 10 pF (dashed), input at 1.4 V")
+    finish_loop(axes, "Loop gain in the fast range, 20, 14 and 10 pF, input at 1.4 V")
 
     # the decade about the crossings, where the curves part
     magnitude, phase = axes
@@ -608,6 +609,43 @@ def plot_fast_step(runs):
     return save(figure, "plot_fast_step.png", caption), [run]
 
 
+LARGE_STEP_LINE = re.compile(r"^large step (up|down) to (\S+) V: (\S+) mV past it at the peak", re.MULTILINE)
+FAST_PEAK_LINE = re.compile(r"^(overshoot_up_mv|undershoot_down_mv) = (\S+)$", re.MULTILINE)
+
+
+def plot_large_step(runs):
+    normal, fast = check_run(runs["step"]), check_run(runs["fast_step"])
+    figure, axes = new_figure(2)
+    panels = [(axes[0], normal, "large_step.txt", "normal range, 10 pF"),
+              (axes[1], fast, "fast_step.txt", "fast range, 20 pF")]
+    for axis, run, name, title in panels:
+        for corner, style in zip(run.corners, ("-", "--", ":")):
+            folder = run.data(corner)
+            text = read_text(folder / "post.log")
+            if run is normal:
+                peaks = {direction: float(peak) for direction, _, peak in LARGE_STEP_LINE.findall(text)}
+            else:
+                found = dict(FAST_PEAK_LINE.findall(text))
+                peaks = {direction: float(found[key]) for direction, key in
+                         (("up", "overshoot_up_mv"), ("down", "undershoot_down_mv")) if key in found}
+            if set(peaks) != {"up", "down"}:
+                raise MeasureError(f"{shown(folder / 'post.log')} gives no peak for both edges")
+            wave = read_wrdata(folder / name, ["time", "v(out)"])
+            axis.plot(1e6 * wave["time"], wave["v(out)"], style, linewidth=1,
+                      label=f"{corner}: {peaks['up']:.1f} mV over, {peaks['down']:.0f} mV under")
+        axis.axhspan(1.4, 2.0, color="gray", alpha=0.12, linewidth=0)
+        axis.set_ylabel("output (V)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, loc="upper right")
+    axes[1].set_xlabel("time (us)")
+    figure.suptitle("1.4 to 2.0 V input step and back, 10 ns edges (input range shaded)", fontsize=10)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    caption = (f"step bench (large_step.txt) and fast_step bench (fast_step.txt), 1 kohm source, "
+               f"{source(normal, fast)}.")
+    return save(figure, "plot_large_step.png", caption), [normal, fast]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot-only", action="store_true", help="draw from the run folders that exist, run nothing")
@@ -629,7 +667,8 @@ def main():
     drawers = {"loop_gain": plot_loop_gain, "trim_transfer": plot_trim_transfer,
                "offset_histograms": lambda runs: plot_offset_histograms(runs, notes),
                "held_residual": plot_held_residual, "noise": plot_noise, "step": plot_step,
-               "fast_loop_gain": plot_fast_loop_gain, "fast_step": plot_fast_step}
+               "fast_loop_gain": plot_fast_loop_gain, "fast_step": plot_fast_step,
+               "large_step": plot_large_step}
     plots = [drawers[name] for name in PLOT_RUNS if name in chosen]
     for plot in plots:
         try:

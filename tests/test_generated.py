@@ -61,10 +61,12 @@ def test_fit_table_is_current(tmp_path):
 
 
 def test_sizes_table_is_current(tmp_path):
+    # The loop decks beside the loop model only add comment lines to the
+    # report, which this test does not compare, so they are left out here.
     sizes = tmp_path / "sizes.csv"
     points = tmp_path / "operating_points.csv"
     run(["sizing/size.py", "--out", str(sizes), "--report", str(points),
-         "--rundir", str(tmp_path / "runs")])
+         "--rundir", str(tmp_path / "runs"), "--no-loop-benches"])
     assert same_table(data_lines(sizes), data_lines(ROOT / "sizing" / "sizes.csv"))
     assert same_table(data_lines(points), data_lines(ROOT / "sizing" / "operating_points.csv"))
 
