@@ -262,8 +262,8 @@ def test_production_refuses_an_unsettled_window(tmp_path):
 
 
 def test_production_refuses_an_unsettled_fast_window(tmp_path):
-    # a 5 us lag after the range change is still moving 8 us into the first fast window
-    result = production(tmp_path, standin(offset="0.05m", fast_offset="100u", fast_tau="5u"))
+    # 1 mV/V in the fast range behind a 5 us lag is still moving 8 us after the 0.3 V input step
+    result = production(tmp_path, standin(offset="0.05m", fast_slope="1m", fast_tau="5u"))
     assert result.returncode != 0
     assert "in the fast range moved" in result.stderr
     assert "has not settled" in result.stderr
@@ -311,3 +311,37 @@ def test_comparator_decision_refuses_the_transient_fallback():
     settled = bench.Tester(CannedSession(reply.replace("Transient op", "Other note")))
     settled.conditions(27, 1.2, 1.7)
     assert settled.decide(32)
+
+
+class RecordingSession:
+    """Answers an operating point with its reply, and records every command."""
+
+    def __init__(self, reply):
+        self.reply = reply
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return self.reply if "print all" in text else ""
+
+    def value(self, commands, name):
+        return 1.2 if "level" in name else 3.3
+
+
+def test_nodesets_from_a_buffer_point_in_either_range():
+    from trim import production as bench
+
+    reply = "out = 1.7000000000e+00\nxdut.fastv = 3.3000000000e+00\nxdut.o1 = 2.3000000000e+00\nvvdd#branch = 1e-4\n"
+    for fast, level in ((False, "0"), (True, "1.2")):
+        session = RecordingSession(reply)
+        lines = bench.Tester(session).buffer_nodesets(40, fast=fast).splitlines()
+        assert lines == [".nodeset v(out)=1.7", ".nodeset v(xdut.fastv)=3.3", ".nodeset v(xdut.o1)=2.3"]
+        point = next(index for index, text in enumerate(session.commands) if "print all" in text)
+        assert f"alter vfast dc = {level}" in session.commands[:point]
+        assert "alter vcmp dc = 0" in "\n".join(session.commands[:point])
+        assert "alter vcode3 dc = 1.2" in "\n".join(session.commands[:point])
+        assert session.commands[-1] == "alter vfast dc = 0"
+    with pytest.raises(ngspice.SimError, match="no node voltages"):
+        bench.Tester(RecordingSession("reading = 1.0\n")).buffer_nodesets(40)
+    with pytest.raises(ngspice.SimError, match="transient"):
+        bench.Tester(RecordingSession("Note: Transient op started\n" + reply)).buffer_nodesets(40)

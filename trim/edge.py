@@ -49,8 +49,10 @@ def trim_shifted(shift_v, side, label):
             if abs(seen - shift_v) > 1e-9:
                 raise ngspice.SimError(f"{device.name} holds delvto {seen} V, not {shift_v} V")
 
-        code = Tester(session).search()
-    held, _ = held_offsets(code, alters, label)
+        tester = Tester(session)
+        code = tester.search()
+        nodesets = tester.buffer_nodesets(code)
+    held, _ = held_offsets(code, alters, f"{label}_held", nodesets=nodesets)
     return code, held
 
 

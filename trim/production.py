@@ -24,6 +24,19 @@ HELD_SUPPLIES_V = (3.0, 3.6)
 TOP = re.compile(r"^\s*\.subckt\s+majtrim\s", re.IGNORECASE | re.MULTILINE)
 
 
+NODE_LINE = re.compile(r"^([a-z0-9_.\[\]]+) = ([-+0-9.e]+)$", re.IGNORECASE)
+
+
+def node_voltages(text):
+    """Node voltages from a 'print all' after an operating point, without branch currents and device nodes."""
+    voltages = {}
+    for line in text.splitlines():
+        match = NODE_LINE.match(line.strip())
+        if match and "#" not in match.group(1) and not match.group(1).startswith("@"):
+            voltages[match.group(1)] = float(match.group(2))
+    return voltages
+
+
 def bench_lines(supply, source, drivers, cmp, fast=0):
     """The amplifier with the bridge, load, tester pins and register drivers."""
     return f"""\
@@ -107,6 +120,24 @@ class Tester:
             raise ngspice.SimError("the comparator operating point only converged as a transient")
         return values["reading"][-1]
 
+    def buffer_nodesets(self, code, fast=False):
+        """Node voltages of the part in buffer mode with the code, at 27 C and the lower held supply, as .nodeset lines.
+
+        fast takes them in the fast range, whose level shifter and sections
+        sit on the other rail. Newton stopped on a latch node held there.
+        """
+        self.write(code, cmp=False)
+        self.session.command(f"alter vfast dc = {self.level if fast else 0}")
+        self.conditions(procedure.TRIM_TEMP_C, HELD_SUPPLIES_V[0], TRIM_INPUT_V)
+        reply = self.session.command("destroy all\nop\nprint all")
+        self.session.command("alter vfast dc = 0")
+        if "Transient op started" in reply:
+            raise ngspice.SimError("the buffer operating point only converged as a transient")
+        voltages = node_voltages(reply)
+        if "out" not in voltages:
+            raise ngspice.SimError("the buffer operating point printed no node voltages")
+        return "\n".join(f".nodeset v({node})={value:.12g}" for node, value in voltages.items())
+
     def search(self):
         """The tester's search at 27 C with the input at the trim level."""
         self.conditions(procedure.TRIM_TEMP_C, self.supply, TRIM_INPUT_V)
@@ -163,110 +194,106 @@ def read_sweep(folder):
     return table["offset"]
 
 
-# Each run starts from a buffer-mode operating point, which Newton reached
-# through gmin stepping from the detector's nodeset for every seed at tt. A
-# fallback to a transient operating point is refused, because buffer-mode
-# points in the tester's session once ended in 'timestep too small'.
-BUFFER_CONTROL = """
+# Each transient starts from a buffer-mode operating point. From the node
+# voltages of one buffer-mode point of the same part in the same range
+# (Tester.buffer_nodesets), Newton reaches it in about 20 steps at every
+# temperature and supply of the bench, where gmin stepping from the detector's
+# nodeset alone took some 1500. A fallback to a transient operating point is
+# refused, because buffer-mode points in the tester's session once ended in
+# 'timestep too small'.
+BUFFER_OPTIONS = """
 {nodeset}
 .option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-13
-
-.control
-option temp = {temp}
-{alters}
-save v(out) v(inp)
-tran 50n {stop}u 0 1u
-let offset = v(out) - v(inp)
-{reads}
-.endc
 """
 
 # window length, then its early and late readings from the window's start, in us
 NORMAL_WINDOW = (30, 15, 28)
-FAST_WINDOW = (15, 8, 13)
+FAST_WINDOW = (30, 8, 13)
 SETTLED_V = 1e-6
 
 
-def buffer_offsets(code, temp_c, conditions, alters=(), label="buffer", fast=False):
-    """Buffer offsets at each (supply, input) condition with the code held.
+def buffer_offsets(code, temps, conditions, alters=(), label="buffer", fast=False, nodesets=None):
+    """Buffer offsets at each temperature and (supply, input) condition with the code held.
 
-    The run starts from a buffer-mode operating point at the first condition
-    and steps the supply and input through the others in one transient, a
-    window each. With fast, the fast pin then rises and the conditions are read
-    again in reverse order, so the range change is the only step into the first
-    fast window. Every window is read twice and its later reading counts once
-    the two agree within SETTLED_V. alters are ngspice commands run before the
-    transient. Returns the normal and the fast range's offsets, each in the
-    order of conditions.
+    One ngspice run takes a transient at each temperature that steps the
+    supply and input through the conditions, a window each, in the normal or
+    (with fast) the fast range. Every window is read twice and its later
+    reading counts once the two agree within SETTLED_V. alters are ngspice
+    commands run before the first transient, and nodesets the operating
+    points' start (the detector's nodeset where none is given). Returns the
+    offsets, a list per temperature in the order of conditions.
     """
-    windows = [(supply_v, input_v, False) for supply_v, input_v in conditions]
-    if fast:
-        windows += [(supply_v, input_v, True) for supply_v, input_v in reversed(conditions)]
+    length, early, late = FAST_WINDOW if fast else NORMAL_WINDOW
+    supply, level = [], []
+    for index, (supply_v, input_v) in enumerate(conditions):
+        supply += [f"{index * length}u {supply_v}", f"{(index + 1) * length - 1}u {supply_v}"]
+        level += [f"{index * length}u {input_v}", f"{(index + 1) * length - 1}u {input_v}"]
 
-    # The fast pin rises in 1 ns where the supply and input ramp for 1 us,
-    # because the level shifter's flip then costs fewer time steps.
-    fast_pin = 0
-    if fast:
-        change = len(conditions) * NORMAL_WINDOW[0] - 1
-        fast_pin = f"pwl(0 0 {change}u 0 {1000 * change + 1}n {{dvdd}})"
-
-    supply, level, reads, readings = [], [], [], []
-    start = 0
-    for index, (supply_v, input_v, in_fast) in enumerate(windows):
-        length, early, late = FAST_WINDOW if in_fast else NORMAL_WINDOW
-        supply += [f"{start}u {supply_v}", f"{start + length - 1}u {supply_v}"]
-        level += [f"{start}u {input_v}", f"{start + length - 1}u {input_v}"]
-        reads += [f"meas tran early_{index} find offset at={start + early}u",
-                  f"meas tran offset_{index} find offset at={start + late}u",
-                  f"let drift_{index} = offset_{index} - early_{index}",
-                  f"print drift_{index}"]
-        readings.append((early, late))
-        start += length
+    # The fast range's windows are read earlier, so its transient stops sooner.
+    control, readings = [".control", *alters, "save v(out) v(inp)"], []
+    for temp_index, temp_c in enumerate(temps):
+        control += [f"option temp = {temp_c}", f"tran 50n {(len(conditions) - 1) * length + late + 1}u 0 1u",
+                    "let offset = v(out) - v(inp)"]
+        for index, (supply_v, input_v) in enumerate(conditions):
+            tag = f"{temp_index}_{index}"
+            control += [f"meas tran early_{tag} find offset at={index * length + early}u",
+                        f"meas tran offset_{tag} find offset at={index * length + late}u",
+                        f"let drift_{tag} = offset_{tag} - early_{tag}",
+                        f"print drift_{tag}"]
+            readings.append((temp_c, supply_v, input_v, tag))
+        control.append("destroy all")
+    control.append(".endc")
 
     drivers = "\n".join(f"Ecode{bit} drive{bit} 0 dvdd 0 {code >> bit & 1}\nRcode{bit} drive{bit} code{bit} 1k"
                         for bit in reversed(range(procedure.BITS)))
-    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers, 0, fast_pin)
-    bench += BUFFER_CONTROL.format(nodeset=DETECTOR_NODESET.format(supply=conditions[0][0]), temp=temp_c,
-                                   alters="\n".join(alters), reads="\n".join(reads), stop=start)
-    name = f"{label}_{temp_c}"
-    deck = "\n".join([f"Majtrim buffer offsets at {temp_c} C", *netlist_lines(), "", bench, ".end", ""])
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    figures = ngspice.as_dict(ngspice.run(deck, folder, name=name))
-    log = folder / f"{name}.log"
+    bench = bench_lines(f"pwl({' '.join(supply)})", f"pwl({' '.join(level)})", drivers, 0, "{dvdd}" if fast else 0)
+    start = nodesets or DETECTOR_NODESET.format(supply=conditions[0][0])
+    bench += BUFFER_OPTIONS.format(nodeset=start) + "\n".join(control) + "\n"
+    deck = "\n".join([f"Majtrim buffer offsets{' in the fast range' if fast else ''} at "
+                      f"{', '.join(str(temp_c) for temp_c in temps)} C", *netlist_lines(), "", bench, ".end", ""])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / label
+    figures = ngspice.as_dict(ngspice.run(deck, folder, name=label))
+    log = folder / f"{label}.log"
     if transient_fallbacks(log):
-        raise ngspice.SimError(f"the buffer operating point at {temp_c} C only converged as a transient")
-    temps = re.findall(r"analysis at TEMP = (\S+)", log.read_text())
-    if not temps or any(abs(float(value) - temp_c) > 1e-6 for value in temps):
-        raise MeasureError(f"buffer run at {temp_c} C ran at {temps} C")
+        raise ngspice.SimError(f"a buffer operating point of {label} only converged as a transient")
+    seen = [float(value) for value in re.findall(r"analysis at TEMP = (\S+)", log.read_text())]
+    if len(seen) != len(temps) or any(abs(a - b) > 1e-6 for a, b in zip(seen, temps)):
+        raise MeasureError(f"{label} ran at {seen} C, not {list(temps)} C")
 
-    normal, in_fast_range = [], []
-    for index, ((supply_v, input_v, in_fast), (early, late)) in enumerate(zip(windows, readings)):
-        where = f"{temp_c} C, {supply_v} V, {input_v} V{' in the fast range' if in_fast else ''}"
-        found = {key: figures.get(f"{key}_{index}", []) for key in ("offset", "drift")}
+    offsets = {temp_c: [] for temp_c in temps}
+    for temp_c, supply_v, input_v, tag in readings:
+        where = f"{temp_c} C, {supply_v} V, {input_v} V{' in the fast range' if fast else ''}"
+        found = {key: figures.get(f"{key}_{tag}", []) for key in ("offset", "drift")}
         if any(len(found[key]) != 1 for key in found):
-            raise MeasureError(f"buffer run at {where} printed offset_{index} as {found['offset']} "
-                               f"and drift_{index} as {found['drift']}")
+            raise MeasureError(f"buffer run at {where} printed offset_{tag} as {found['offset']} "
+                               f"and drift_{tag} as {found['drift']}")
         offset, drift = found["offset"][0], found["drift"][0]
         print(f"settling at {where}: {1e6 * drift:+.4f} uV from {early} to {late} us")
         if not abs(drift) <= SETTLED_V:
             raise MeasureError(f"buffer offset at {where} moved {1e6 * drift:+.3f} uV from {early} to {late} us, "
                                "so it has not settled")
-        (in_fast_range if in_fast else normal).append(offset)
-    return normal, in_fast_range[::-1]
+        offsets[temp_c].append(offset)
+    return [offsets[temp_c] for temp_c in temps]
 
 
-def held_offsets(code, alters=(), label="buffer", fast=False):
-    """Offsets with the code held over temperature and supply, input at the trim level, as buffer_offsets gives them."""
+def held_offsets(code, alters=(), label="held", nodesets=None, fast_nodesets=None):
+    """Offsets with the code held over temperature and supply, input at the trim level, as buffer_offsets gives them.
+
+    fast_nodesets, where given, reads the fast range too, from that start.
+    """
     held, fast_held = [], []
     conditions = [(supply_v, TRIM_INPUT_V) for supply_v in HELD_SUPPLIES_V]
-    for temp_c in HELD_TEMPS_C:
-        normal, in_fast_range = buffer_offsets(code, temp_c, conditions, alters, label, fast)
-        for supply_v, offset in zip(HELD_SUPPLIES_V, normal):
+    for temp_c, offsets in zip(HELD_TEMPS_C, buffer_offsets(code, HELD_TEMPS_C, conditions, alters, label,
+                                                            nodesets=nodesets)):
+        for supply_v, offset in zip(HELD_SUPPLIES_V, offsets):
             held.append(offset)
             print(f"held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
-        for supply_v, offset in zip(HELD_SUPPLIES_V, in_fast_range):
-            fast_held.append(offset)
-            print(f"fast held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
+    if fast_nodesets is not None:
+        for temp_c, offsets in zip(HELD_TEMPS_C, buffer_offsets(code, HELD_TEMPS_C, conditions, alters,
+                                                                f"{label}_fast", True, fast_nodesets)):
+            for supply_v, offset in zip(HELD_SUPPLIES_V, offsets):
+                fast_held.append(offset)
+                print(f"fast held at {temp_c} C, {supply_v} V: {1e3 * offset:+.4f} mV")
     return held, fast_held
 
 
@@ -278,8 +305,15 @@ def trim_part(tester):
     clock["search"] = time.monotonic() - start
 
     start = time.monotonic()
+    nodesets = tester.buffer_nodesets(code)
+    fast_nodesets = tester.buffer_nodesets(code, fast=True)
+    clock["start"] = time.monotonic() - start
+
+    start = time.monotonic()
     conditions = [(tester.supply, input_v) for input_v in RESIDUAL_INPUTS_V]
-    residual, fast_residual = buffer_offsets(code, procedure.TRIM_TEMP_C, conditions, label="residual", fast=True)
+    residual = buffer_offsets(code, [procedure.TRIM_TEMP_C], conditions, label="residual", nodesets=nodesets)[0]
+    fast_residual = buffer_offsets(code, [procedure.TRIM_TEMP_C], conditions, label="residual_fast", fast=True,
+                                   nodesets=fast_nodesets)[0]
     for input_v, offset in zip(RESIDUAL_INPUTS_V, residual):
         print(f"residual at {input_v} V: {1e6 * offset:+.2f} uV")
     for input_v, offset in zip(RESIDUAL_INPUTS_V, fast_residual):
@@ -287,7 +321,7 @@ def trim_part(tester):
     clock["residual"] = time.monotonic() - start
 
     start = time.monotonic()
-    held, fast_held = held_offsets(code, fast=True)
+    held, fast_held = held_offsets(code, nodesets=nodesets, fast_nodesets=fast_nodesets)
     clock["held"] = time.monotonic() - start
 
     worst = {name: worst_magnitude(values) for name, values in
