@@ -90,12 +90,20 @@ Fast range
 
 Setting fast switches a second driver and a second sink into the output
 stage, for an ADC driver's sampling capacitor of up to 20 pF. The added
-sections run at the first ones' current density, so o1 and the first stage
-stay where they are, and the trim code found in the normal range holds in the
-fast range too. The compensation (Cc and Rz) is the same in both ranges, so
-nothing in the loop is left floating when the range changes. In the normal
-range the added sections' sources are held at out, which keeps the added
-driver in cutoff and draws no current.
+sections are about 1.56 times the first ones (14 driver fingers and 148 sink
+units) and run at their current density, so o1 and the first stage stay where
+they are, and the trim code found in the normal range holds in the fast range
+too.
+
+The added driver is switched at its gate. In the fast range a transmission
+gate joins its gate to o1, and in the normal range a weak pull-up holds the
+gate at vdd, so o1 carries only the switch's junctions and the normal range
+keeps its phase margin. The added sink is switched at its source, which is
+held at out in the normal range. Cc is the same in both ranges. Rz is drawn in
+two sections, and in the fast range a transmission gate shorts 0.35 of it, so
+the nulling zero follows the larger gm6 up. Without it the light load's loop
+ran flat past the output pole and crossed near 19 MHz at ss_cold with 50
+degrees. Nothing in the loop is left floating in either range.
 
 .. list-table::
    :header-rows: 1
@@ -114,17 +122,29 @@ driver in cutoff and draws no current.
      - driving an ADC's sampling capacitor, where a full-range step must
        settle to 0.1 mV within 1 us
 
-In the CI run of fb424fb (the fast range's table below, extracted core), the
-fast range settles the whole input range (1.4 to 2.0 V and back) into 20 pF
-within 0.1 mV in about half a microsecond. Its loop, however, misses its own
-rows at some corners: with 20 pF the unity-gain frequency falls to about
-6.7 MHz at the hot corners (the row asks for 8 MHz), and with 10 pF the phase
-margin falls to about 50 degrees at ss_cold (the row asks for 55). Both are on
-the pending list. With 10 pF the normal range is the better choice.
+In CI_RUN (the fast range's table below, extracted core), the fast range
+settles the whole input range (1.4 to 2.0 V and back) into 20 pF within
+0.1 mV in about half a microsecond, and its loop keeps at least 55 degrees of
+phase margin with every load from 10 to 20 pF. Its unity-gain frequency with
+20 pF falls to about 7.2 MHz at the hot corners, against the 8 MHz that its
+own row asks for. That row is on the pending list, with the six attempts that
+show it out of reach while Cc, the core and the supply budget stay as they are.
+
+A large input step is not symmetric in either range. On a falling edge o1
+rises toward vdd to turn the class-A driver off, and the sink keeps pulling
+out down until the loop brings o1 back, so the output undershoots the new
+level by about 0.2 V for about 0.1 us before it settles. On a
+rising edge the driver pulls out up with no such lag, and the overshoot is
+well under a millivolt. An ADC that samples within the first 0.1 us after a
+falling step sees the undershoot; the settling figures below are unaffected.
 
 The range may be changed at any time in buffer mode. The register is loaded
 as for any other word, with cmp and mon low and the trim code unchanged. The
-tester trims in the normal range, so every word of the trim has fast low.
+level shifter ramps fastv and fastvb over about 3 us at tt (2 us at ff_cold,
+5 us at ss_hot), so that the sections come in slowly enough for the loop to
+follow, and the output moves by at most about 30 mV and is back within 0.1 mV
+of its level within 6 us. The tester trims in the normal range, so every word
+of the trim has fast low.
 
 Trim
 ----

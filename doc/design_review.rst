@@ -374,3 +374,138 @@ A1 to A5 are its findings, each with the run that now covers it.
        normal figure unchanged on three seeds. The README's cost table gives
        every bench's CPU. CI run of fb424fb: 20.2 minutes on eight cores and
        146.7 minutes of CPU, against 30 minutes and 3 hours.
+
+Review of the landed fast range, its second cut and the benches
+---------------------------------------------------------------
+
+The landed fast range was run again from a fresh clone, its decks were read
+and some of their waveforms plotted (E1 to E5). The plan of the second cut
+was then read by hand and with a three-node small-signal model (F1 to F4),
+and the benches were read for figures that can be wrong while their row still
+passes (G1 to G4). Figures below come from runs of the second cut on
+2026-12-26 at the corners named, ``signoff sim`` of one bench at a time with
+the core extracted and the other blocks as schematics, unless CI is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - E1
+     - The fast range crossed at 18.8 to 19.4 MHz with 49.9 to 52.6 deg at
+       ss_cold with 10 pF. Rz = 3/gm6 left the nulling zero far below the
+       output pole once gm6 grew, so the light load's loop ran flat and
+       crossed where stage 1 lags.
+     - fast_phase_margin missed, a ringing ADC driver
+     - A transmission gate shorts 0.35 of Rz in the fast range, so the zero
+       follows gm6 up. The sizing script chose the share and the section
+       (14 driver fingers, 148 sink units) with stage 1's measured transfer.
+     - ``fast_openloop`` at five corners with 20, 14 and 10 pF at 1.4 and
+       2.0 V, and the sizing script's loop model at every load from 10 to
+       20 pF in 1 pF steps. Worst 58.97 deg (ff_hot, 20 pF, 2.0 V); with
+       10 pF at ss_cold 60.6 to 65.8 deg.
+   * - E2
+     - A 0.6 V step with 10 ns edges undershoots on its falling edge by 0.16
+       to 0.26 V in both ranges, and no figure showed it.
+     - the datasheet hid a 0.26 V excursion below the input range
+     - ``fast_step`` prints the peak past the final value for each edge, and
+       the step bench runs the same large step into 10 pF in the normal
+       range. The datasheet shows both curves and gives the cause.
+     - ``fast_step`` and ``step``. At tt: 157.7 mV under in the fast range and
+       205.5 mV in the normal range, under 0.1 mV over on the rising edges.
+   * - E3
+     - ``.ci/run`` took 187 minutes of CPU on one fresh clone, above the
+       runs recorded here, before the drawings add extracted nodes to every
+       bench.
+     - CI over its own budget
+     - Cuts in the 30-seed benches and in pytest, each with its figures
+       compared before and after.
+     - ``time bash .ci/run`` on two fresh clones, recorded in the README.
+   * - E4
+     - The lvlshift bench drove fast, cmp, mon and code4 to code0 from one
+       source, so a swap between two of those shifters' inputs passed.
+     - a wiring slip at the register's interface goes unseen
+     - Each input has its own pattern over eight words, and the planted
+       fault ``shifter_inputs_swapped`` swaps the cmp and mon inputs.
+     - ``lvlshift`` bench: every one of the 36 swaps between two inputs gave
+       follow_ok 0 at tt (run on the first ramp sizing), and the fault reads
+       follow_ok 0.
+   * - E5
+     - The offset histograms dated from the benches before the fast range.
+     - the datasheet's main curve was not from the design as it is
+     - Redrawn from a named run of the present benches.
+     - ``make plots``, the run that the histogram's caption names.
+   * - F1
+     - The added driver in cutoff puts its gate's depletion charge on o1 in
+       the normal range, more with a larger section: 57.55 to 55.72 deg at
+       ff_hot with 1.5 times sections.
+     - breaks the locked phase_margin row once stage 2 is drawn
+     - The added driver is switched at its gate. A transmission gate joins
+       its gate to o1 in the fast range, and a weak pull-up holds it at vdd
+       in the normal range, so o1 sees only the switch's junctions.
+     - ``openloop`` at five corners: 58.40 deg at ff_hot (58.34 before the
+       fast range), 60.77 deg at ss_cold.
+   * - F2
+     - Every charge moved at a range change grows with the sections; a skew
+       of 3 ns at 143 uA into 10 pF alone is about 43 mV.
+     - breaks range_change_peak
+     - fastv and fastvb ramp from weak inverters into a cmim each, over about
+       3 us at tt. Over 1 us the added sink, on early in fastv's ramp, ran
+       ahead of the gate switch, late in fastvb's, and the peak was 43.6 mV
+       at tt (doc/failures.rst).
+     - ``range_change`` at five corners: worst peak 28.7 mV (ff_cold), back
+       within 0.1 mV after at most 5.6 us (ss_hot).
+   * - F3
+     - At ss_cold, 3.0 V and out at 2.0 V the Rz gate's NMOS half is off and
+       its PMOS half has lost about a volt to its body.
+     - eats the fast range's margin where it is thinnest
+     - The PMOS half is twice the NMOS half, 72 um against 36 um, sized by the
+       script for a twentieth of the kept Rz there.
+     - ``fast_openloop`` at ss_cold, 10 pF, 2.0 V with the real gate: 60.6 deg
+       (58.4 deg with a gate of 52 um against 26 um).
+   * - F4
+     - The plan's ideal run covered its chosen sizes at three corners only.
+     - the best figure of fast_ugf was wrong
+     - Every candidate recorded is run at all five corners.
+     - ``doc/attempts/fast_loop_4.txt`` to ``_6.txt``, each at five corners.
+   * - G1
+     - The lvlshift bench averaged the static current only while every
+       shifter held the reset word, where a leaking hold draws nothing.
+     - a leaking shifter in the trimmed part goes unseen
+     - The static current is also averaged in a trimmed word (0b010110 with
+       fast set) and its complement, and the largest is the figure.
+     - ``lvlshift`` at five corners: 0.35 to 1.06 uA, against 2.
+   * - G2
+     - range_change_held checked the sections only in buffer mode, where the
+       PMOS halves of the holds work alone.
+     - a floating node in comparator mode goes unseen
+     - A comparator-mode stay at each rail in the normal range, with the same
+       check at its end, folded into held_ok.
+     - ``range_change``: at tt out reached 3.28 V and 0.14 uV, and the sink's
+       source and the added gate sat where they are held. On a copy with the
+       NMOS halves gated by the wrong phase the first cut's source stayed
+       1.07 V above out at vss and held_ok read 0.
+   * - G3
+     - fast_step printed but did not judge its final value's drift, so a slow
+       tail passed fast_settle.
+     - a slow settling tail passes
+     - The post script refuses a run whose final value drifts more than 10 uV
+       over its last microsecond.
+     - ``tests/test_fast_step.py``: a 0.3 mV tail with a 20 us time constant
+       fails on either edge. ``fast_step`` at five corners: settled within
+       0.49 us, the drift under 1 uV.
+   * - G4
+     - The decision bench wired the core in buffer-mode steering although
+       the row times the comparator, and a reorder of a cell's ports that
+       keeps their count passed unseen.
+     - decision_wait judged a circuit that no part has
+     - The core is in comparator steering, with named nets, and
+       ``tests/test_deck_ports.py`` checks that a net named after one of a
+       subcircuit's ports reaches that port in every deck and cell.
+     - ``decision`` at tt: 1665.9 us (1666.1 before). The test found no
+       mismatch, and fails on cases with two named ports swapped, a wrong
+       node count and a missing subcircuit.

@@ -449,3 +449,70 @@ model's commands to read every device's deviations passed the pipe's buffer,
 ngspice stopped reading while its own output pipe was full. The session now
 writes a long command in 4 kB pieces while it reads the reply, and the model
 bench at tt finished in 55 s of CPU.
+
+Sizing optimiser stopped short on another host
+----------------------------------------------
+
+On this host ``sizing/size.py`` no longer gave the committed sizes: its second
+pass ended at m = 1.617 in place of 1.325, with every normal-range size of
+stage 2 changed. The error is flat near its minimum, and SLSQP with
+``ftol = 1e-10`` stopped short of it from both low starts, at a point that
+depends on the host's floating point. With ``ftol = 1e-14`` all three starts
+tried ended at m = 1.32527 (error 0.0852781). V5 barely moves the error while
+the gain is above its target, so starts also end level at different V5. Each
+pass now starts from the last pass's design too, and of the results level to
+the seventh digit keeps the one nearest it, which gives the committed sizes
+again (V1 0.1317 V, V5 0.18 V, m 1.325).
+
+Gate-switched added driver kicked the output at range changes
+-------------------------------------------------------------
+
+The second cut switches the added driver at its gate. With a pull-up of
+1 um by 0.45 um, source holds of the same size and the enables ramped over
+1 us, range_change at tt read peaks of 182 mV into the fast range. While the
+gate switch turned on, the pull-up was still on and drove o1 through it with
+hundreds of uA, far more than stage 1 can sink. A pull-up of 0.3 um by 10 um
+and holds of 0.3 um by 4 um took the peak to 43.6 mV. What was left is a
+skew. The added sink turns on once fastv passes about 0.7 V, a fifth of its
+ramp, and the gate switch's PMOS half only once fastvb has fallen below o1 by
+a threshold, past half of its ramp, so for a while the added sink pulls
+148 uA that no driver matches. Ramps of about 3 us (the inverters' lengths
+tripled) let the loop follow, and range_change read 19.6 mV at tt and
+28.7 mV worst (ff_cold) over the five corners, settling within 5.6 us.
+
+Ramped enables and the first cut's holds
+----------------------------------------
+
+With fastv and fastvb ramped over 1 us and the first cut's stage 2, the
+1 um by 0.45 um PMOS holds stayed on while the source switches turned on, and
+the output moved by 288 mV at tt into the fast range. The same weakening
+(0.3 um by 4 um) took it to 14.5 mV in a copy; the second cut keeps only the
+sink's source hold, at that size.
+
+Ramp inverters alone on the switch gates
+----------------------------------------
+
+Long-L inverters driving only the switch gates made the headroom bench's
+operating point on the flat core end in NaN at some sizes and pass at sizes
+7% either side. A cmim on each enable now sets most of the ramp, so the
+inverters could be several times stronger, and the operating point converges.
+
+Fast enables behind vdd at power-up
+-----------------------------------
+
+With 3 us ramps, fastvb reached only 2.12 V at 10 us, the end of the lvlshift
+bench's vdd ramp, at ss_hot (2.7 V is the bound), and shifter_hold read 0 at
+ss_cold and ss_hot. The fast channel ramps by design, so the bench now judges
+its hold from 25 us, after about twice its slowest ramp, and every other
+channel from 10 us as before.
+
+Benches that a slip passed
+--------------------------
+
+The lvlshift bench drove six shifter inputs from one source, so a swap between
+two of them passed, and it averaged the static current only in the reset
+word, where a leaking hold device draws nothing. range_change checked the
+sections' nodes only in buffer mode, where the PMOS halves of the holds work
+alone, so a wrongly gated NMOS half passed. fast_step printed the drift of its
+final values but did not judge it, so a slow tail passed fast_settle. Each
+bench now covers its case (design review, G1 to G4 and E4).
