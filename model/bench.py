@@ -18,7 +18,8 @@ from model import residue  # noqa: E402
 from sim import netlist, ngspice  # noqa: E402
 from sim.session import Session  # noqa: E402
 from trim import procedure, production  # noqa: E402
-from trim.production import RESET_DRIVERS, TRIM_INPUT_V, bench_lines, netlist_files, netlist_lines  # noqa: E402
+from trim.production import (RESET_DRIVERS, TRIM_INPUT_V, bench_lines, netlist_files, netlist_lines,  # noqa: E402
+                             node_voltages)
 
 CONFIG = ROOT / "signoff" / "majtrim.toml"
 LIMITS = ROOT / "signoff" / "majtrim.limits.toml"
@@ -30,23 +31,12 @@ DETECTOR_NODESET = production.DETECTOR_NODESET.format(supply="{vdd}")
 # start from the first run's node voltages, so they converge in a few steps.
 TOLERANCES = ".option reltol=1e-6 vntol=1e-9"
 
-NODE_LINE = re.compile(r"^([a-z0-9_.\[\]]+) = ([-+0-9.e]+)$", re.IGNORECASE)
 PER_PRINT = 8
 
 
 def bench_text():
     """The amplifier in buffer mode at the reset code, with the bridge, load and tester pins."""
     return bench_lines("{vdd}", TRIM_INPUT_V, RESET_DRIVERS, 0)
-
-
-def node_voltages(text):
-    """Node voltages from a 'print all' after an operating point, without branch currents and device nodes."""
-    voltages = {}
-    for line in text.splitlines():
-        match = NODE_LINE.match(line.strip())
-        if match and "#" not in match.group(1) and not match.group(1).startswith("@"):
-            voltages[match.group(1)] = float(match.group(2))
-    return voltages
 
 
 class Amplifier:
