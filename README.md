@@ -10,13 +10,21 @@ not the whole channel.
 
 The same amplifier has a second, faster range for an ADC driver's 20 pF. A
 ninth register bit, `fast`, switches an added driver and sink section into the
-output stage, and the trim code found in the normal range holds in both. The
-fast range settles a 0.6 V step into 20 pF within 1 us, but it does not meet
-its own 8 MHz and 55 degree loop rows at every corner (see Results).
+output stage and shorts part of the nulling resistor, and the trim code found
+in the normal range holds in both. The fast range settles a 0.6 V step into
+20 pF within 1 us and keeps 55 degrees of phase margin with any load from 10
+to 20 pF, but its loop UGF with 20 pF stays short of its own 8 MHz row at the
+hot corners (see Results).
 
 Every device size comes from `sizing/size.py`, which minimises a weighted
 global error over DC gain, gain-bandwidth, slew rate and untrimmed offset sigma
-on a square law fitted locally to the kit's devices (`sizing/fit.py`).
+on a square law fitted locally to the kit's devices (`sizing/fit.py`). The fast
+range's sections and the shorted part of Rz come from a loop model of both
+ranges (`sizing/loop.py`): stage 1's transfer and output admittance from an
+ngspice AC run of the core at each corner (`sizing/stage_one.sp`), and stage 2
+as a small-signal network of its devices' operating points. It reads the phase
+margin of both ranges within 0.67 degrees of ngspice's loop decks on the same
+cells at every corner and load (`sizing/operating_points.csv`).
 
 ```
  ibias -> bias --nbias, ncas, pcas, ptrack-----------------+
@@ -221,8 +229,10 @@ time beside the two sign-off runs.
 | 0 | 1 | bias monitor on atest |
 
 fast selects the output stage's range in any of these modes: 0 is the normal
-range for 10 pF, 1 adds a driver and sink section for up to 20 pF. The trim
-is taken with fast low and holds in both ranges.
+range for 10 pF, 1 adds a driver and sink section and shorts a third of Rz for
+10 to 20 pF. The level shifter ramps the range over about 3 us, so a change
+in buffer mode moves the output by at most about 30 mV. The trim is taken with
+fast low and holds in both ranges.
 
 ## Trim
 
@@ -296,7 +306,7 @@ The last six take minutes to an hour and are not part of `make check`.
 |---|---|
 | cells/ | one subcircuit per block; `majtrim.sp` only wires the leaves |
 | benches/ | ngspice decks, one per figure, and their post scripts |
-| sizing/ | the fit, the sizing script and their generated tables |
+| sizing/ | the fit, the sizing script, its loop model with the stage 1 deck, and their generated tables |
 | layout/ | the core's drawing script, its picture and the rule measurements |
 | trim/ | the tester's procedure, the production bench, the trim-edge bench, the timed search and the sweep comparison with its configuration |
 | model/ | the offset, trim-residue and noise model, its command bench and the many-part run |
