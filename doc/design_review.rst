@@ -321,9 +321,9 @@ A1 to A5 are its findings, each with the run that now covers it.
        puts one pole near 45 MHz in the fast loop and takes the section with
        the best worst-case margin, 4 driver fingers (0.44 times). CI run of
        fb424fb: worst UGF 6.66 MHz (ff_hot, 20 pF), worst margin 49.85 deg
-       (ss_cold, 10 pF) and 55.87 deg with 20 pF alone. Both rows stay unmet
-       and on the pending list, with three recorded attempts
-       (``doc/attempts/``) and the analysis in doc/failures.rst.
+       (ss_cold, 10 pF) and 55.87 deg with 20 pF alone. The second cut (E1
+       and F1 to F4 below) replaced those sections; its loop model takes
+       stage 1's transfer from ngspice instead of the 45 MHz pole.
    * - A2
      - A second pole above twice the UGF needs gm6 of 2.0 mS at ss_hot,
        about 490 uA in all against 400.
@@ -331,7 +331,8 @@ A1 to A5 are its findings, each with the run that now covers it.
      - No such rule. The loop model with the nulling zero sets the sections.
      - ``fast_supply``, the supply bench's second 64-code transient with fast
        set and 20 pF: 253.1 uA at tt (CI run of fb424fb), with the smaller
-       section that A1 led to.
+       section that A1 led to; 357.5 uA at tt with the second cut's 1.56 times
+       sections (run of 2026-12-26).
    * - A3
      - The added driver, idle with its gate on o1 and a switch in series,
        sits in triode and puts about 0.5 pF on o1, which costs the normal
@@ -346,6 +347,7 @@ A1 to A5 are its findings, each with the run that now covers it.
        in the fast range, so the source switch stayed with the smaller
        section, which costs 0.7 deg (57.57 deg, run of 2026-12-26). CI run of
        fb424fb: 57.55 deg at ff_hot, against 58.34 deg before the sections.
+       The second cut switches the larger section at its gate instead (F1).
    * - A4
      - A switched Cc section leaves a plate floating, and reconnecting it
        after a long stay kicks the Miller node by about 0.27 V at the output.
@@ -363,7 +365,10 @@ A1 to A5 are its findings, each with the run that now covers it.
        holds became transmission gates with weak NMOS halves after two CI
        runs (doc/failures.rst). CI run of fb424fb: back within 0.1 mV after
        at most 0.48 us, largest excursion 28.5 mV (ss_hot), sources held at
-       every corner, and the fault caught.
+       every corner, and the fault caught. In the second cut Cc is still not
+       switched, and the switched part of Rz is bridged by a gate, so nothing
+       floats when it opens; range_change reads the added driver's gate and
+       the sink's source (F2, G2).
    * - A5
      - The 3 hour CPU budget is not met by the benches kept, and the plan adds
        a fast pass per production seed and more benches.
@@ -465,8 +470,9 @@ the core extracted and the other blocks as schematics, unless CI is named.
      - eats the fast range's margin where it is thinnest
      - The PMOS half is twice the NMOS half, 72 um against 36 um, sized by the
        script for a twentieth of the kept Rz there.
-     - ``fast_openloop`` at ss_cold, 10 pF, 2.0 V with the real gate: 60.6 deg
-       (58.4 deg with a gate of 52 um against 26 um).
+     - ``fast_openloop`` at ss_cold, 10 pF, 2.0 V with the real gate: 60.6 deg.
+       An earlier cut with the Rz gate at 52 um against 26 um and a smaller
+       driver gate switch read 58.4 deg there.
    * - F4
      - The plan's ideal run covered its chosen sizes at three corners only.
      - the best figure of fast_ugf was wrong
