@@ -388,13 +388,16 @@ def plot_fast_loop_gain(runs):
             color = loop_curve(axes, *read_loop(folder / f"loop_{case}.txt"), ugf_mhz, pm_deg, label, f"{run.label} {corner}",
                                style, color)
     finish_loop(axes, "Loop gain in the fast range, 20, 14 and 10 pF, input at 1.4 V")
+    handles, labels = axes[0].get_legend_handles_labels()
+    axes[0].get_legend().remove()
 
     # the decade about the crossings, where the curves part
     magnitude, phase = axes
     magnitude.set_xlim(1e5, 1e9)
     magnitude.set_ylim(-40, 60)
     phase.set_ylim(-270, -60)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.06, 0.64, 1))
+    figure.legend(handles, labels, fontsize=6, loc="center right")
     caption = (f"fast_openloop bench, Tian probe between out and sense, corners {', '.join(run.corners)}, "
                f"{source(run)}.")
     return save(figure, "plot_fast_loop_gain.png", caption), [run]
