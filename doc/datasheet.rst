@@ -122,7 +122,7 @@ degrees. Nothing in the loop is left floating in either range.
      - driving an ADC's sampling capacitor, where a full-range step must
        settle to 0.1 mV within 1 us
 
-In CI_RUN (the fast range's table below, extracted core), the fast range
+In the CI run of aafc7b2 (the fast range's table below, extracted core), the fast range
 settles the whole input range (1.4 to 2.0 V and back) into 20 pF within
 0.1 mV in about half a microsecond, and its loop keeps at least 55 degrees of
 phase margin with every load from 10 to 20 pF. Its unity-gain frequency with
@@ -130,13 +130,17 @@ phase margin with every load from 10 to 20 pF. Its unity-gain frequency with
 own row asks for. That row is on the pending list, with the six attempts that
 show it out of reach while Cc, the core and the supply budget stay as they are.
 
-A large input step is not symmetric in either range. On a falling edge o1
-rises toward vdd to turn the class-A driver off, and the sink keeps pulling
-out down until the loop brings o1 back, so the output undershoots the new
-level by about 0.2 V for about 0.1 us before it settles. On a
-rising edge the driver pulls out up with no such lag, and the overshoot is
-well under a millivolt. An ADC that samples within the first 0.1 us after a
-falling step sees the undershoot; the settling figures below are unaffected.
+A large input step is not symmetric. On a falling edge o1 rises toward vdd
+to turn the class-A driver off, and the sink keeps pulling out down until the
+loop brings o1 back, so in the normal range the output undershoots the new
+level by 154 to 265 mV (ss_hot to ff_cold, 10 pF) for about 0.1 us before it
+settles. On a rising edge the driver pulls out up with no such lag, and the
+overshoot is 0.04 to 10.2 mV (ff_hot). In the fast range the same step into
+20 pF undershoots by 0.14 to 53 mV and overshoots by at most 20 mV, both
+largest at ff_hot, against 120 to 160 mV of undershoot at tt and ss_hot with
+the first cut's smaller sections and whole Rz. A circuit that samples the
+output within 0.1 us of a falling step in the normal range sees the
+undershoot; the settling figures below are unaffected.
 
 The range may be changed at any time in buffer mode. The register is loaded
 as for any other word, with cmp and mon low and the trim code unchanged. The
@@ -236,10 +240,10 @@ Electrical characteristics
 Every figure below is the worst over the five corners (tt, ss_cold and
 ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -40 and 125 C, with worst- or
 best-case passives), or over 30 mismatch seeds where the row says so, from
-the CI run of 2026-12-26 on commit fb424fb (``.ci/run`` on a fresh clone),
+the CI run of 2026-12-26 on commit aafc7b2 (``.ci/run`` on a fresh clone),
 which ended ``SIGNOFF PASS`` for the core and ``SIGNOFF OPEN`` for the whole
-amplifier, where only the fast range's two loop rows are open. Every row of
-the specification is judged in the normal range. The mismatch figures differ
+amplifier, where only the fast range's loop UGF is open. Every row of the
+specification is judged in the normal range. The mismatch figures differ
 from earlier runs of the same seeds because the fast range's devices and the
 ninth level shifter take their places in the PDK's random sequence, so each
 seed is a new set of parts. The
@@ -267,28 +271,28 @@ loads. The margin is the distance from the limit.
    * - Unity-gain frequency
      - loop gain, 10 pF
      - at least 4 MHz
-     - 6.893 MHz
+     - 6.825 MHz
      - ff_hot
-     - 2.893 MHz
+     - 2.825 MHz
      - extracted core
    * - Phase margin
      - loop gain, 10 pF
      - at least 55 deg
-     - 57.55 deg
+     - 58.4 deg
      - ff_hot
-     - 2.553 deg
+     - 3.398 deg
      - extracted core
    * - Small-step overshoot
      - 10 mV step at 1.4 and 2.0 V, 10 pF
      - at most 13 %
-     - 9.186 %
+     - 8.631 %
      - ff_hot
-     - 3.814 %
+     - 4.369 %
      - extracted core
    * - Small-step settling to 0.1 mV
      - 10 mV step at 1.4 and 2.0 V, 10 pF, each edge
      - none
-     - 0.154 us
+     - 0.151 us
      - ss_cold
      - -
      - extracted core
@@ -302,7 +306,7 @@ loads. The margin is the distance from the limit.
    * - Settled buffer error
      - input 1.4 to 2.0 V
      - at most 1.5 mV
-     - 0.1701 mV
+     - 0.1696 mV
      - ss_hot
      - 1.33 mV
      - extracted core
@@ -330,16 +334,16 @@ loads. The margin is the distance from the limit.
    * - Trim step
      - 30 seeds, tt
      - at most 0.4 mV
-     - 0.2973 mV
-     - tt sample 4
-     - 0.1027 mV
+     - 0.2986 mV
+     - tt sample 6
+     - 0.1014 mV
      - extracted core
    * - Trim step
      - 30 seeds, ss_hot
      - at most 0.4 mV
-     - 0.3551 mV
-     - ss_hot sample 4
-     - 0.0449 mV
+     - 0.358 mV
+     - ss_hot sample 6
+     - 0.04201 mV
      - extracted core
    * - Trim step, core alone
      - -
@@ -358,37 +362,37 @@ loads. The margin is the distance from the limit.
    * - Smallest signed trim step
      - 30 seeds, tt
      - at least 0.001 mV
-     - 0.2242 mV
-     - tt sample 6
-     - 0.2232 mV
+     - 0.2256 mV
+     - tt sample 14
+     - 0.2246 mV
      - extracted core
    * - Residual offset after trim
      - 27 C, input 1.4 to 2.0 V, 30 seeds
      - at most 400 uV
-     - 154.3 uV
-     - tt sample 24
-     - 245.7 uV
+     - 133.8 uV
+     - tt sample 9
+     - 266.2 uV
      - extracted core
    * - Held offset
      - -40 to 125 C, 3.0 to 3.6 V, 30 seeds
      - at most 1.5 mV
-     - 0.2725 mV
-     - tt sample 17
-     - 1.228 mV
+     - 0.3412 mV
+     - tt sample 24
+     - 1.159 mV
      - extracted core
    * - Held offset near the end of the range
      - pair shifted by +6 and -6 mV
      - at most 1.5 mV
-     - 1.388 mV
+     - 1.387 mV
      - ss_cold
-     - 0.1121 mV
+     - 0.1125 mV
      - extracted core
    * - Model against transistors
      - untrimmed offset, 30 seeds
      - at most 100 uV
-     - 11.56 uV
-     - tt sample 17
-     - 88.44 uV
+     - 11.34 uV
+     - tt sample 25
+     - 88.66 uV
      - model against the extracted core
    * - Input noise at 1 kHz (stretch)
      - .noise, 1 kohm source included
@@ -400,23 +404,23 @@ loads. The margin is the distance from the limit.
    * - Start-up error, vdd first
      - -
      - at most 1.5 mV
-     - 0.169 mV
+     - 0.168 mV
      - ss_hot
-     - 1.331 mV
+     - 1.332 mV
      - extracted core
    * - Start-up error, dvdd first
      - -
      - at most 1.5 mV
-     - 0.169 mV
+     - 0.168 mV
      - ss_hot
-     - 1.331 mV
+     - 1.332 mV
      - extracted core
    * - Comparator decision time
      - 0.1 step overdrive, either rail
      - at most 3000 us
-     - 1949 us
+     - 1939 us
      - ss_hot
-     - 1051 us
+     - 1061 us
      - extracted core
    * - Headroom
      - smallest Vds - Vdsat, input 1.4 and 2.0 V, both ranges
@@ -428,9 +432,9 @@ loads. The margin is the distance from the limit.
    * - Bridge kick
      - mode changes at either rail
      - at most 50 uA
-     - 18.87 uA
+     - 21.25 uA
      - ff_cold
-     - 31.13 uA
+     - 28.75 uA
      - extracted core
    * - Break-before-make gap
      - entering and leaving comparator mode
@@ -458,7 +462,7 @@ loads. The margin is the distance from the limit.
      - at most 2 uA
      - 1.061 uA
      - ff_cold
-     - 0.9388 uA
+     - 0.9386 uA
      - schematic
    * - Register in the loop
      - codes loaded serially, pins and tout
@@ -516,79 +520,73 @@ In the fast range (fast = 1), from the same run:
      - Margin
      - From
    * - Loop UGF
-     - 20 and 10 pF, input 1.4 and 2.0 V
+     - 20, 14 and 10 pF, input 1.4 and 2.0 V
      - at least 8 MHz
-     - 6.657 MHz
-     - ff_hot, 20 pF
-     - missed by 1.343 MHz
+     - 7.171 MHz
+     - ss_hot
+     - missed by 0.8286 MHz
      - extracted core
    * - Phase margin
-     - 20 and 10 pF, input 1.4 and 2.0 V
+     - 20, 14 and 10 pF, input 1.4 and 2.0 V
      - at least 55 deg
-     - 49.85 deg
-     - ss_cold, 10 pF
-     - missed by 5.15 deg
-     - extracted core
-   * - Phase margin with 20 pF alone
-     - input 1.4 and 2.0 V
-     - none
-     - 55.87 deg
+     - 58.97 deg
      - ff_hot
-     - -
+     - 3.965 deg
      - extracted core
    * - Settling to 0.1 mV
      - 1.4 to 2.0 V step and back, 20 pF, each edge
      - at most 1 us
-     - 0.526 us
+     - 0.4932 us
      - ss_hot
-     - 0.474 us
+     - 0.5068 us
      - extracted core
    * - Supply current
      - tt, worst trim code, 20 pF
      - at most 400 uA
-     - 253.1 uA
+     - 357.5 uA
      - tt
-     - 146.9 uA
+     - 42.49 uA
      - extracted core
    * - Residual offset
      - 27 C, input 1.4 to 2.0 V, normal range's code, 30 seeds
      - at most 400 uV
-     - 154.2 uV
-     - tt sample 24
-     - 245.8 uV
+     - 133.6 uV
+     - tt sample 9
+     - 266.4 uV
      - extracted core
    * - Held offset
-     - -40 to 125 C, 3.0 to 3.6 V, 30 seeds
+     - -40 to 125 C, 3.0 to 3.6 V, normal range's code, 30 seeds
      - at most 1.5 mV
-     - 0.2724 mV
-     - tt sample 17
-     - 1.228 mV
+     - 0.3426 mV
+     - tt sample 24
+     - 1.157 mV
      - extracted core
    * - Range change, settling
      - fast set and cleared after 100 us, 1.4 and 2.0 V, 10 pF
      - at most 10 us
-     - 0.479 us
+     - 5.579 us
      - ss_hot
-     - 9.521 us
+     - 4.421 us
      - extracted core
    * - Range change, peak excursion
      - as above
      - at most 50 mV
-     - 28.51 mV
-     - ss_hot
-     - 21.49 mV
+     - 28.74 mV
+     - ff_cold
+     - 21.26 mV
      - extracted core
-   * - Range change, sources held
-     - s6f and s7f at the end of each stay
+   * - Range change, nodes held
+     - added gate and sink source at the end of each stay, buffer and comparator mode
      - at least 1
      - 1
-     - every corner
+     - tt
      - 0
      - extracted core
 
-The two loop rows are missed, and they stand on the pending list with three
-recorded attempts at the added section's size. The margin with 20 pF alone is
-given for the ADC driver, whose load is 20 pF.
+The UGF row is missed with 20 pF at the hot corners, and it stands on the
+pending list with six recorded attempts: the first cut's three section sizes,
+the second cut as chosen, a switched section of Cc and 2.0 times sections.
+The phase margin row is met with every load from 10 to 20 pF.
 
 The slow and fast lots (30 seeds at ss_hot and ff_cold) and six crossings of
 process, supply, temperature and passives were run once outside CI, and every
@@ -600,16 +598,16 @@ Typical curves
 
 ``make plots`` (``doc/plots.py``) draws these from its own runs in
 ``build/plots``, named in each caption, with the core extracted. The loop
-gain, step, trim transfer, held offset and noise curves and the two curves of
-the fast range ran on 2026-12-26 with the circuits of the electrical table's
-run. The offset histograms ran on 2026-12-25, before the fast range was added,
-so their seeds are other parts than the table's.
+gain of both ranges, the offset histograms, the held offset and the step
+curves ran on 2026-12-26 on commit 9f7ca23, whose circuits are those of the
+electrical tables' run. The trim transfer and noise curves ran earlier on
+2026-12-26, before the fast range's second cut, and were not run again.
 
 .. figure:: plot_loop_gain.png
 
-   Loop gain at 1.4 V input with 10 pF, at tt, ss_hot and ff_hot. The
-   lowest phase margin is at ff_hot (57.9 degrees at 1.4 V), where the
-   nulling zero sits highest.
+   Loop gain at 1.4 V input with 10 pF in the normal range, at tt, ss_hot and
+   ff_hot. The lowest phase margin is at ff_hot (58.7 degrees at 1.4 V, 58.4
+   at 2.0 V), where the nulling zero sits highest.
 
 .. figure:: plot_trim_transfer.png
 
@@ -620,15 +618,15 @@ so their seeds are other parts than the table's.
 
    Untrimmed offset at code 32 over the 30 transistor seeds, and the residual
    after the trim at 27 C for the first 12 of them, over 10,000 parts of the
-   offset model (``make model-mc``, sensitivities from the schematic at tt,
-   untrimmed sigma 0.42 mV, worst residual 134 uV).
+   offset model (``make model-mc`` of 2026-12-26, sensitivities from the
+   schematic at tt, untrimmed sigma 0.42 mV, worst residual 134 uV).
 
 .. figure:: plot_held_residual.png
 
    Held offset against temperature at both supplies for the worst five of
-   the production bench's first 12 seeds, in the normal range (run of
-   2026-12-26, so other parts than the histograms' 12). The model's 10,000
-   parts held within 0.39 mV.
+   the production bench's first 12 seeds, in the normal range, from the same
+   production run as the histograms. The model's 10,000 parts held within
+   0.47 mV.
 
 .. figure:: plot_noise.png
 
@@ -639,27 +637,34 @@ so their seeds are other parts than the table's.
 .. figure:: plot_step.png
 
    Response to a 10 mV input step at 1.4 V and 2.0 V at tt. The output
-   overshoots to about 10.05 mV, dips to about 9.7 mV and is within 0.1 mV of
-   its final value 0.110 to 0.114 us after each edge. The shaded bands are
-   0.1 mV about each final value, and the inset shows the rising edge.
+   overshoots by under 0.1% and is within 0.1 mV of its final value 0.110 to
+   0.113 us after each edge. The shaded bands are 0.1 mV about each final
+   value, and the inset shows the rising edge.
 
 .. figure:: plot_fast_loop_gain.png
 
-   Loop gain in the fast range at 1.4 V input, with 20 pF (solid) and 10 pF
-   (dashed), at tt, ss_cold and ff_hot. With 20 pF the margin is lowest at
-   ff_hot (56.3 degrees at 1.4 V), where the UGF is also lowest (6.66 MHz).
-   With 10 pF at ss_cold the loop crosses near 19 MHz, where the first
-   stage's own lag is large, and the margin falls to 52.6 degrees (49.9 at
-   2.0 V).
+   Loop gain in the fast range at 1.4 V input, with 20 pF (solid), 14 pF
+   (dash-dot) and 10 pF (dashed), at tt, ss_cold and ff_hot. With 20 pF the
+   margin is lowest at ff_hot (59.4 degrees at 1.4 V), where the UGF is 7.27
+   MHz. With 10 pF at ss_cold the loop crosses near 18 MHz and keeps 65.8
+   degrees, because the shorted part of Rz has moved the nulling zero up
+   with gm6.
 
 .. figure:: plot_fast_step.png
 
    The whole input range as a step, 1.4 to 2.0 V and back, into 20 pF in the
-   fast range at tt and ss_hot. The output rises at up to 13 to 16 V/us and
-   falls at up to 5 to 6 V/us, undershoots by 120 to 160 mV after the falling
-   edge's slew, and is within 0.1 mV of its final value 0.27 to 0.53 us after
+   fast range at tt and ss_hot. The output undershoots by 6 to 14 mV after the
+   falling edge and is within 0.1 mV of its final value 0.38 to 0.49 us after
    each edge. The inset shows the rising edge's tail against its final value,
    with the 0.1 mV band.
+
+.. figure:: plot_large_step.png
+
+   The same step in both ranges, the normal range into 10 pF at tt and the
+   fast range into 20 pF at tt and ss_hot. In the normal range the falling
+   edge undershoots by 211 mV, below the input range, for about 0.1 us,
+   because o1 rises to turn the driver off and the class-A sink pulls out down
+   until o1 returns. The rising edges overshoot by under 0.3 mV.
 
 Layout
 ------
@@ -698,10 +703,12 @@ that nobody takes the table for more than it is.
   short-circuit current are not specified and were not measured. The
   settled error over the input range (row follow) includes the DC common-mode
   error.
-- The fast range was run at 10 and 20 pF only, and its noise, comparator
-  mode with fast set, start-up with fast set and the crossings were not
-  simulated. Its residual and held offsets were read in the production
-  bench's 30 seeds at tt only.
+- The fast range's loop was run in ngspice at 10, 14 and 20 pF. The sizing
+  script's loop model, which reads ngspice's margins within 0.67 degrees on
+  the same cells, covers every load from 10 to 20 pF in 1 pF steps at the
+  five corners. Its noise, comparator mode with fast set, start-up with fast
+  set and the crossings were not simulated. Its residual and held offsets
+  were read in the production bench's 30 seeds at tt only.
 - The register's layout was checked by the flow's own router and timing
   only. It was not run through the PDK's DRC and LVS decks, and it is not
   placed beside the core.

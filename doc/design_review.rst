@@ -420,8 +420,10 @@ the core extracted and the other blocks as schematics, unless CI is named.
      - ``fast_step`` prints the peak past the final value for each edge, and
        the step bench runs the same large step into 10 pF in the normal
        range. The datasheet shows both curves and gives the cause.
-     - ``fast_step`` and ``step``. At tt: 157.7 mV under in the fast range and
-       205.5 mV in the normal range, under 0.1 mV over on the rising edges.
+     - ``fast_step`` and ``step`` at five corners, CI run of aafc7b2: the
+       normal range undershoots by 154 to 265 mV and overshoots by up to
+       10.2 mV, the fast range by 0.14 to 52.7 mV and up to 19.6 mV, the
+       largest at ff_cold and ff_hot.
    * - E3
      - ``.ci/run`` took 187 minutes of CPU on one fresh clone, above the
        runs recorded here, before the drawings add extracted nodes to every
@@ -429,7 +431,9 @@ the core extracted and the other blocks as schematics, unless CI is named.
      - CI over its own budget
      - Cuts in the 30-seed benches and in pytest, each with its figures
        compared before and after.
-     - ``time bash .ci/run`` on two fresh clones, recorded in the README.
+     - ``time bash .ci/run`` on two fresh clones, recorded in the README:
+       280.0 minutes of CPU for aafc7b2, over the 150 asked. The landed commit's openloop bench costs 2.1 times its earlier
+       figure on this machine. Open as ``ci-cost`` on the pending list.
    * - E4
      - The lvlshift bench drove fast, cmp, mon and code4 to code0 from one
        source, so a swap between two of those shifters' inputs passed.
@@ -443,7 +447,9 @@ the core extracted and the other blocks as schematics, unless CI is named.
      - The offset histograms dated from the benches before the fast range.
      - the datasheet's main curve was not from the design as it is
      - Redrawn from a named run of the present benches.
-     - ``make plots``, the run that the histogram's caption names.
+     - ``make plots`` on 2026-12-26 (commit 9f7ca23), from the runs
+       ``build/plots/trim_seeds`` (30 seeds) and ``build/plots/production``
+       (12 seeds) that the caption names.
    * - F1
      - The added driver in cutoff puts its gate's depletion charge on o1 in
        the normal range, more with a larger section: 57.55 to 55.72 deg at

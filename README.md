@@ -40,14 +40,15 @@ cells at every corner and load (`sizing/operating_points.csv`).
 ## Results
 
 These figures come from the CI run of 2026-12-26, `.ci/run` on a fresh clone
-of commit fb424fb with an empty HOME. It took 20 minutes on eight cores. The
-core is drawn and extracted in both configurations, and the other blocks are
-schematics with their estimated wire loads; the Source column says which.
-`signoff/core.toml` ended `SIGNOFF PASS` and `signoff/majtrim.toml` ended
-`SIGNOFF OPEN`: every row of the specification is met in the normal range, and
-the only open items are the fast range's loop UGF and phase margin, which are
-on the pending list with three recorded attempts each (`doc/attempts/`).
-Mismatch rows give the worst of 30 seeds.
+of commit aafc7b2 with an empty HOME and a copy of shared/ beside it, which
+took 44 minutes on eight cores. The core is drawn and extracted in both
+configurations, and the other blocks are schematics with their estimated wire
+loads; the Source column says which. `signoff/core.toml` ended `SIGNOFF PASS`
+and `signoff/majtrim.toml` ended `SIGNOFF OPEN`: every row of the
+specification is met in the normal range, and the only open item is the fast
+range's loop UGF with 20 pF at the hot corners, which is on the pending list
+with six recorded attempts (`doc/attempts/`). Mismatch rows give the worst of
+30 seeds.
 
 The drawn core alone (`signoff/core.toml`): DRC clean, LVS matched, extracted,
 and its trim step on the extracted core at the five corners.
@@ -63,148 +64,147 @@ The whole amplifier (`signoff/majtrim.toml`):
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | DC open-loop gain, input common mode 1.4 V and 2.0 V | at least 85 | 126.89 | dB | ss_cold | 126.89 | 130.42 | met | extracted core, other blocks schematic |
-| Unity-gain frequency of the loop gain with 10 pF (extracted core) | at least 4 | 6.8933 | MHz | ff_hot | 6.8933 | 13.946 | met | extracted core, other blocks schematic |
-| Phase margin of the loop gain with 10 pF (extracted core) | at least 55 | 57.553 | deg | ff_hot | 57.553 | 69.328 | met | extracted core, other blocks schematic |
+| Unity-gain frequency of the loop gain with 10 pF (extracted core) | at least 4 | 6.8248 | MHz | ff_hot | 6.8248 | 13.858 | met | extracted core, other blocks schematic |
+| Phase margin of the loop gain with 10 pF (extracted core) | at least 55 | 58.398 | deg | ff_hot | 58.398 | 70.324 | met | extracted core, other blocks schematic |
 | Trim range from mid-scale, the smaller of the two directions | at least 6 | 7.4199 | mV | ff_cold | 7.4199 | 10.157 | met | extracted core, other blocks schematic |
 | Largest offset step between adjacent trim codes | at most 0.4 | 0.32847 | mV | ss_hot | 0.2399 | 0.32847 | met | extracted core, other blocks schematic |
-| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.29726 | mV | tt sample 4 | 0.25864 | 0.29726 | met | extracted core, other blocks schematic |
-| Residual offset after the production trim at 27 C, over 30 mismatch seeds | at most 400 | 154.25 | uV | tt sample 24 | 9.6503 | 154.25 | met | extracted core, other blocks schematic |
-| Residual offset from -40 to 125 C and 3.0 to 3.6 V with the 27 C code held, same seeds | at most 1.5 | 0.27253 | mV | tt sample 17 | 0.027364 | 0.27253 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds | at most 0.4 | 0.29861 | mV | tt sample 6 | 0.26454 | 0.29861 | met | extracted core, other blocks schematic |
+| Residual offset after the production trim at 27 C, over 30 mismatch seeds | at most 400 | 133.79 | uV | tt sample 9 | 5.8 | 133.79 | met | extracted core, other blocks schematic |
+| Residual offset from -40 to 125 C and 3.0 to 3.6 V with the 27 C code held, same seeds | at most 1.5 | 0.34124 | mV | tt sample 24 | 0.044644 | 0.34124 | met | extracted core, other blocks schematic |
 | Supply current at the worst trim code | at most 400 | 211.74 | uA | tt | 211.74 | 211.74 | met | extracted core, other blocks schematic |
-| Input noise density at 1 kHz (schematic, estimated from .noise) | at most 40 | 51.916 | nV/rtHz | ss_hot | 35.724 | 51.916 | stretch, missed, on the pending list | extracted core, other blocks schematic |
-| Settled buffer error over the 1.4 to 2.0 V input range, typical corner | at most 0.4 | 0.14073 | mV | tt | 0.14073 | 0.14073 | met | extracted core, other blocks schematic |
-| Settled buffer error over the 1.4 to 2.0 V input range | at most 1.5 | 0.17009 | mV | ss_hot | 0.12553 | 0.17009 | met | extracted core, other blocks schematic |
-| Small-step overshoot in unity gain with 10 pF (13% is a two-pole loop at 55 degrees) | at most 13 | 9.186 | % | ff_hot | 0.03134 | 9.186 | met | extracted core, other blocks schematic |
-| Buffer error after both supplies ramp up, the analog supply first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met | extracted core, other blocks schematic |
-| Untrimmed offset of the model against the transistors, every seed | at most 100 | 11.562 | uV | tt sample 17 | 0.1049 | 11.562 | met | model against the extracted core |
+| Settled buffer error over the 1.4 to 2.0 V input range, typical corner | at most 0.4 | 0.14072 | mV | tt | 0.14072 | 0.14072 | met | extracted core, other blocks schematic |
+| Settled buffer error over the 1.4 to 2.0 V input range | at most 1.5 | 0.16965 | mV | ss_hot | 0.12552 | 0.16965 | met | extracted core, other blocks schematic |
+| Small-step overshoot in unity gain with 10 pF (13% is a two-pole loop at 55 degrees) | at most 13 | 8.631 | % | ff_hot | 0.01308 | 8.631 | met | extracted core, other blocks schematic |
+| Buffer error after both supplies ramp up, the analog supply first | at most 1.5 | 0.168 | mV | ss_hot | 0.124 | 0.168 | met | extracted core, other blocks schematic |
+| Untrimmed offset of the model against the transistors, every seed | at most 100 | 11.341 | uV | tt sample 25 | 0.0798 | 11.341 | met | model against the extracted core |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack at the slow and fast corners | at least 0 | 38.99 | ns | tt | 38.99 | 38.99 | met | routed register |
 | Worst hold slack at the slow and fast corners | at least 0 | 0.128 | ns | tt | 0.128 | 0.128 | met | routed register |
 | Router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed register |
-| Held offset from -40 to 125 C and 3.0 to 3.6 V of a part trimmed at 27 C with one pair side shifted by +6 mV and by -6 mV, a flat offset near the end of the trim range | at most 1.5 | 1.3879 | mV | ss_cold | 1.1065 | 1.3879 | met | extracted core, other blocks schematic |
-| Smallest signed step between adjacent trim codes in the DAC's direction; 1 uV, above ngspice's noise on the offset, stands in for a bound above zero | at least 0.001 | 0.23711 | mV | ff_cold | 0.23711 | 0.32496 | met | extracted core, other blocks schematic |
-| Smallest signed step between adjacent trim codes in the DAC's direction, over 30 mismatch seeds | at least 0.001 | 0.22424 | mV | tt sample 6 | 0.22424 | 0.27008 | met | extracted core, other blocks schematic |
-| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.3551 | mV | ss_hot sample 4 | 0.31597 | 0.3551 | met | extracted core, other blocks schematic |
-| Buffer error after both supplies ramp up, dvdd first | at most 1.5 | 0.169 | mV | ss_hot | 0.124 | 0.169 | met | extracted core, other blocks schematic |
-| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1948.8 | us | ss_hot | 1444.4 | 1948.8 | met | extracted core, other blocks schematic |
+| Held offset from -40 to 125 C and 3.0 to 3.6 V of a part trimmed at 27 C with one pair side shifted by +6 mV and by -6 mV, a flat offset near the end of the trim range | at most 1.5 | 1.3875 | mV | ss_cold | 1.1038 | 1.3875 | met | extracted core, other blocks schematic |
+| Smallest signed step between adjacent trim codes in the DAC's direction; 1 uV, above ngspice's noise on the offset, stands in for a bound above zero | at least 0.001 | 0.23711 | mV | ff_cold | 0.23711 | 0.32495 | met | extracted core, other blocks schematic |
+| Smallest signed step between adjacent trim codes in the DAC's direction, over 30 mismatch seeds | at least 0.001 | 0.2256 | mV | tt sample 14 | 0.2256 | 0.27256 | met | extracted core, other blocks schematic |
+| Largest offset step between adjacent trim codes, over 30 mismatch seeds at ss_hot | at most 0.4 | 0.35799 | mV | ss_hot sample 6 | 0.32249 | 0.35799 | met | extracted core, other blocks schematic |
+| Buffer error after both supplies ramp up, dvdd first | at most 1.5 | 0.168 | mV | ss_hot | 0.124 | 0.168 | met | extracted core, other blocks schematic |
+| Comparator decision time from either rail at an overdrive of 0.1 step, within the procedure's 3 ms wait | at most 3000 | 1938.9 | us | ss_hot | 1434.8 | 1938.9 | met | extracted core, other blocks schematic |
 | Smallest Vds minus Vdsat of the analog devices in the normal and the fast range, input at 1.4 V and 2.0 V | at least 50 | 92.699 | mV | ss_cold | 92.699 | 108.59 | met | extracted core, other blocks schematic |
-| Supply current in the fast range at the worst trim code, 20 pF load | at most 400 | 253.11 | uA | tt | 253.11 | 253.11 | met | extracted core, other blocks schematic |
+| Supply current in the fast range at the worst trim code, 20 pF load | at most 400 | 357.51 | uA | tt | 357.51 | 357.51 | met | extracted core, other blocks schematic |
 | Gap between one loop switch opening and the other closing, entering and leaving comparator mode | at least 20 | 106.77 | ns | ff_cold | 106.77 | 337.09 | met | schematic |
-| Peak current in the bridge's 1 kohm source on the whole amplifier, entering and leaving comparator mode at each rail | at most 50 | 18.866 | uA | ff_cold | 8.2734 | 18.866 | met | extracted core, other blocks schematic |
+| Peak current in the bridge's 1 kohm source on the whole amplifier, entering and leaving comparator mode at each rail | at most 50 | 21.247 | uA | ff_cold | 8.2371 | 21.247 | met | extracted core, other blocks schematic |
 | Change of supply current from buffer mode to monitor mode, with the tester's 1 Mohm and 20 pF on atest | at most 1 | 9.4869e-05 | % | ss_hot | 4.6944e-05 | 9.4869e-05 | met | extracted core, other blocks schematic |
 | atest in monitor mode against nbias in buffer mode, with the tester's 1 Mohm and 20 pF on atest | at most 1 | 0.46143 | % | ff_hot | 0.029135 | 0.46143 | met | extracted core, other blocks schematic |
 | Level shifters at code 32 and buffer mode while dvdd is absent, and after it leaves again | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
 | Every level shifter follows its input once dvdd is up | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
-| Static current of the level shifters and the dvdd detector | at most 2 | 1.0613 | uA | ff_cold | 0.3495 | 1.0613 | met | schematic |
+| Static current of the level shifters and the dvdd detector | at most 2 | 1.0614 | uA | ff_cold | 0.35099 | 1.0614 | met | schematic |
 | Codes 0 and 63, then 32, 33 and 31 in comparator mode, then code 32 in the fast range, loaded through the register RTL in Icarus: pins off their word, and tout on the wrong side | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic |
 | Trim range from mid-scale with the codes loaded serially through the register | at least 6 | 7.42 | mV | ff_cold | 7.42 | 10.157 | met | extracted core, other blocks schematic |
-| Unity-gain frequency of the loop gain in the fast range, with 20 pF and with 10 pF, input 1.4 V and 2.0 V | at least 8 | 6.6573 | MHz | ff_hot | 6.6573 | 19.397 | missed, on the pending list | extracted core, other blocks schematic |
-| Phase margin of the loop gain in the fast range, with 20 pF and with 10 pF, input 1.4 V and 2.0 V | at least 55 | 49.851 | deg | ss_cold | 49.851 | 71.347 | missed, on the pending list | extracted core, other blocks schematic |
-| Time for the output to come within 0.1 mV of its final value after a 1.4 to 2.0 V input step and back, fast range, 20 pF | at most 1 | 0.5263 | us | ss_hot | 0.213 | 0.5263 | met | extracted core, other blocks schematic |
-| Residual offset in the fast range at 27 C with the normal range's code, over 30 mismatch seeds | at most 400 | 154.2 | uV | tt sample 24 | 9.6829 | 154.2 | met | extracted core, other blocks schematic |
-| Offset in the fast range from -40 to 125 C and 3.0 to 3.6 V with the 27 C code of the normal range held, same seeds | at most 1.5 | 0.27244 | mV | tt sample 17 | 0.027315 | 0.27244 | met | extracted core, other blocks schematic |
-| Time for the output to come back within 0.1 mV of its settled value after the fast bit is set and cleared in buffer mode, input at 1.4 V and 2.0 V, 10 pF | at most 10 | 0.47894 | us | ss_hot | 0.29073 | 0.47894 | met | extracted core, other blocks schematic |
-| Peak output excursion from the settled value before the range change, both ways, input at 1.4 V and 2.0 V, 10 pF | at most 50 | 28.509 | mV | ss_hot | 4.2025 | 28.509 | met | extracted core, other blocks schematic |
-| Sources of the fast range's sections held at out in the normal range, and tied to vdd and vss in the fast range, at the end of each stay | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| Unity-gain frequency of the loop gain in the fast range, with 20, 14 and 10 pF, input 1.4 V and 2.0 V | at least 8 | 7.1714 | MHz | ss_hot | 7.1714 | 19.509 | missed, on the pending list | extracted core, other blocks schematic |
+| Phase margin of the loop gain in the fast range, with 20, 14 and 10 pF, input 1.4 V and 2.0 V | at least 55 | 58.965 | deg | ff_hot | 58.965 | 81.723 | met | extracted core, other blocks schematic |
+| Time for the output to come within 0.1 mV of its final value after a 1.4 to 2.0 V input step and back, fast range, 20 pF | at most 1 | 0.4932 | us | ss_hot | 0.2725 | 0.4932 | met | extracted core, other blocks schematic |
+| Residual offset in the fast range at 27 C with the normal range's code, over 30 mismatch seeds | at most 400 | 133.61 | uV | tt sample 9 | 5.9529 | 133.61 | met | extracted core, other blocks schematic |
+| Offset in the fast range from -40 to 125 C and 3.0 to 3.6 V with the 27 C code of the normal range held, same seeds | at most 1.5 | 0.34264 | mV | tt sample 24 | 0.045822 | 0.34264 | met | extracted core, other blocks schematic |
+| Time for the output to come back within 0.1 mV of its settled value after the fast bit is set and cleared in buffer mode, input at 1.4 V and 2.0 V, 10 pF | at most 10 | 5.5795 | us | ss_hot | 1.4112 | 5.5795 | met | extracted core, other blocks schematic |
+| Peak output excursion from the settled value before the range change, both ways, input at 1.4 V and 2.0 V, 10 pF | at most 50 | 28.737 | mV | ff_cold | 7.056 | 28.737 | met | extracted core, other blocks schematic |
+| Added driver's gate held at vdd and added sink's source at out in the normal range, in buffer mode at 1.4 V and 2.0 V and in comparator mode at each rail, and the gate at o1 and the source at vss in the fast range, at the end of each stay | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| Input noise density at 1 kHz (schematic, estimated from .noise) | at most 40 | 51.916 | nV/rtHz | ss_hot | 35.724 | 51.916 | stretch, missed, on the pending list | extracted core, other blocks schematic |
 
 The noise row is a stretch goal of the specification. It is missed at tt,
 ss_hot and ff_hot (42.5, 51.9 and 48.1 nV/rtHz) and met at the cold corners,
 and it stands in `signoff/pending` with the reason.
 
-The fast range's sections cost the normal range a little. Against the CI run
-of 8afb7be, before they were added, the worst phase margin fell from 58.34 to
-57.55 deg and the worst UGF from 6.95 to 6.89 MHz (both at ff_hot), and the
-worst small-step overshoot rose from 8.53 to 9.19%. The cutoff added driver's
-gate puts 52 fF of depletion capacitance on o1 at ff_hot (doc/failures.rst). The
-mismatch rows moved more, because the new devices take their places in the
-PDK's random sequence, so each seed is another set of parts, while the corner
-rows without mismatch read the same as before.
+The fast range's second cut left the normal range where it was before the
+fast range. Against the CI run of fb424fb (the first cut), the normal range's
+worst phase margin rose from 57.55 to 58.40 deg and its worst UGF moved from
+6.89 to 6.82 MHz (both at ff_hot); before the fast range (8afb7be) they were
+58.34 deg and 6.95 MHz. The fast range's worst margin rose
+from 49.85 deg (ss_cold, 10 pF) to 58.97 deg (ff_hot, 20 pF, 2.0 V), and its
+worst UGF with 20 pF from 6.66 to 7.17 MHz. With 10 pF at ss_cold and 2.0 V,
+where only the PMOS half of the Rz gate conducts, the margin is 60.60 deg.
+The mismatch rows moved because the new devices take their places in the
+PDK's random sequence, so each seed is another set of parts.
 
-The unity-gain frequency and phase margin rows are extracted figures. Beside
-the schematic with its estimated wire loads (CI run of 2026-12-25 on commit
-d2b6840, before the fast range), the extraction costs a little of both:
+The large step of 1.4 to 2.0 V and back, with 10 ns edges, is printed beside
+the rows and judges nothing. In the normal range with 10 pF the falling edge
+undershoots by 154 to 265 mV (ss_hot to ff_cold) and the rising edge
+overshoots by 0.04 to 10.2 mV (ff_hot). In the fast range with 20 pF they are
+0.14 to 52.7 mV and 0.08 to 19.6 mV, both largest at ff_hot. The datasheet
+shows the curves and gives the cause.
 
-| Figure | Schematic | Extracted core |
-|---|---|---|
-| UGF, worst (ff_hot) | 6.98 MHz | 6.95 MHz |
-| UGF, greatest | 14.17 MHz | 14.05 MHz |
-| Phase margin, worst (ff_hot) | 60.3 deg | 58.3 deg |
-| Phase margin, greatest | 72.2 deg | 70.1 deg |
+The unity-gain frequency and phase margin rows are extracted figures. The
+sizing script's loop model, on the schematic core, reads the extracted
+margins about 2 to 5 deg higher, most at the highest crossings, as a pole
+near 210 MHz in stage 1 would; it sizes the fast range with that pole.
 
-The four planted faults of `signoff/majtrim.toml` (`tests/faults/`) were
-each caught in the run of fb424fb: the shorted nulling resistor by
-phase_margin, the DAC diode with half its units by trim_step, the register
-shifting toward its low bit by logic_bench, and the added sink's source switch
-gated by fastvb in place of fastv by range_change_held. The layout fault of
-`signoff/core.toml` (a missing via) was caught by LVS. On a patched copy,
-`signoff sim` of the trim bench at tt read a step of 0.546 mV with the half
-diode, and the model bench over two seeds printed a model step of 0.537 mV
-beside the transistors' 0.544 mV, so the model's step moves with the fault
-(runs of 2026-12-25, before the fast range).
+The five planted faults of `signoff/majtrim.toml` (`tests/faults/`) were each
+caught in the CI run of aafc7b2: the kept section of the nulling resistor at
+a tenth of its length by phase_margin (28.0 deg at ff_hot on a patched copy),
+the DAC diode with half its units by trim_step, the register shifting toward
+its low bit by logic_bench, the added sink's source switch gated by fastvb in
+place of fastv by range_change_held, and the cmp and mon shifters' inputs
+swapped by shifter_follow. The layout fault of `signoff/core.toml` (a missing
+via) was caught by LVS.
 
 ## Cost of CI
 
-`time bash .ci/run` on that fresh clone reported 20.2 minutes of wall time on
-eight cores and 146.7 minutes of CPU (user 144.8, system 1.8), against CI's
-budget of 30 minutes on eight cores and 3 hours of CPU. By that count a
-two-core machine needs about 75 minutes, which was not run here. The fast
-range added about 35 minutes of CPU to the run of 8afb7be (111.6 minutes):
-its own benches and planted fault, production's fast windows, the supply
-bench's second transient, the headroom bench's two more operating points and
-the model's new roles. No single ngspice run of CI comes near 5 minutes of
-CPU. The costliest command bench, held_edge, spends about 100 s in ten
-transients and two searches, and the costliest single deck is supply at 81 s.
-Most of the CPU goes to the 30-seed rows (trim twice, production and model).
-A second fresh-clone run on commit 173db22, which changes only the documents,
-the plot script and the curves, gave the same results tables in 18.0 minutes
-and 130.4 minutes of CPU. A third, on commit ded364a, after one bench-deck
-reader was shared between production, headroom and the sizing script, gave
-the same tables again in 24.4 minutes and 166.1 minutes of CPU (user 164.0,
-system 2.1), so the same work has cost from 130 to 166 minutes of CPU here,
-within 14 minutes of the 3-hour budget at the top.
+`time bash .ci/run` on a fresh clone of commit aafc7b2 with an empty HOME
+reported 44.1 minutes of wall time on eight cores and 280.0 minutes of CPU
+(user 277.2, system 2.8). That is over the 150 minutes asked of this change
+and the 3 hours of CI's budget, so `ci-cost` stands on the pending list.
+
+Most of that is the machine. The landed commit 1659a28's openloop bench took
+42.6 s of CPU at tt here, alone on the machine, against the 20 s that its
+README gave, and every bench below costs about twice its figure there. The
+change itself moved the cost both ways:
+
+| Change | CPU a run here | Runs in CI |
+|---|---|---|
+| production, from the part's own buffer-mode node voltages and one held run a range | 227 to 142 s a seed (seed 1, tt, old and new side by side) | 30 |
+| held_edge, likewise | 225 to 136 s | 5 |
+| pytest's sizing test without ngspice's loop decks (the comment lines it does not compare) | about 5 minutes less | 1 |
+| fast_openloop with 14 pF as well as 20 and 10 pF | six cases in place of four | 5 |
+| range_change with the comparator stays at each rail | about 15% more time points | 10 |
+| step with the large step in the normal range | about 37% more | 5 |
+| lvlshift with eight words and the G1 current | about 20% more | 10 |
+| planted fault shifter_inputs_swapped | lvlshift at five corners | 5 |
 
 Each bench's cost for one run, as `env time` reported it for `signoff sim` of
-that bench at tt on 2026-12-26 while other simulations shared the eight cores,
-with the bench files of commit 88ecdc9 for the benches that the fast range
-left as they were, and of this change for the others (marked). The changed
-trim figure is the mean of its 31 runs at tt with seven at once, and
-fast_openloop was timed with the first, larger section. CPU is user plus
-system time. The fifth column gives the costliest corner where the bench
-was also run at the other corners, and the last how many runs CI makes of it
-(corners, seeds and the planted faults' reruns).
+that bench at tt on 2026-12-26 on commit 9f7ca23, four benches at once on the
+eight cores. CPU is user plus system time. Production and model are per seed,
+from two seeds run two at once; the last column gives how many runs CI makes
+of each bench (corners, seeds and the planted faults' reruns).
 
-| Bench | Figures | CPU at tt | Wall at tt | Costliest corner | Runs in CI |
-|---|---|---|---|---|---|
-| openloop | dc_gain_db, ugf_mhz, pm_deg | 20 s | 20 s | | 10 |
-| trim (changed) | range_mv, step_mv, min_step_mv, settle_uv | 21 s | about 21 s | 32 s at ff_hot | 70 |
-| production (changed) | residual_uv, held_mv, fast_residual_uv, fast_held_mv (one seed) | 67 s a seed | 67 s | | 30 |
-| held_edge | held_mv (two parts, pair shifted by +6 and -6 mV) | 101 s | 101 s | 101 s at tt | 5 |
-| supply (changed) | idd_ua, fast_idd_ua | 82 s | 81 s | | 1 |
-| noise | en_1khz_nv, and the spectrum for the datasheet | 13 s | 15 s | | 5 |
-| follow | error_mv | 21 s | 22 s | | 5 |
-| step | overshoot_pct, settle_*_us | 37 s | 37 s | | 5 |
-| startup | error_mv | 22 s | 22 s | | 5 |
-| startup_reverse | error_mv | 33 s | 33 s | | 5 |
-| decision (changed) | time_us | 22 s | 25 s | 32 s at ss_cold | 5 |
-| headroom (changed) | margin_mv, both ranges | 26 s | 25 s | 28 s at ss_cold | 5 |
-| testnet | gap_min_ns, inp_peak_ua | 5 s | 5 s | | 5 |
-| kick | inp_peak_ua | 64 s | 64 s | 73 s at ss_cold | 5 |
-| monitor | idd_change_pct, atest_error_pct | 23 s | 23 s | | 5 |
-| lvlshift (changed) | hold_ok, follow_ok, idd_static_ua | 4 s | 4 s | | 5 |
-| model (changed) | agreement_uv, model_step_mv, transistor_step_mv (one seed) | 55 s | 54 s | | 30 |
-| loop (changed) | failures, range_mv | 56 s | 56 s | | 5 |
-| logic | failures, unknown_outputs | 2 s | 1 s | | 2 |
-| flow (changed) | setup_slack_ns, hold_slack_ns, route_violations | 54 s | 49 s | | 1 |
-| fast_openloop (new) | ugf_mhz, pm_deg, 20 and 10 pF | 32 s | 32 s | | 5 |
-| fast_step (new) | settle_us | 29 s | 29 s | | 5 |
-| range_change (new) | settle_us, peak_mv, held_ok | 40 s | 40 s | 47 s at ss_cold | 10 |
-| core_trim (core.toml) | step_mv | 29 s | 29 s | | 5 |
-| rules (core.toml) | tie_violations, wide_space_violations | 9 s | 9 s | | 1 |
+| Bench | Figures | CPU at tt | Wall at tt | Runs in CI |
+|---|---|---|---|---|
+| openloop | dc_gain_db, ugf_mhz, pm_deg | 46 s | 46 s | 10 |
+| trim | range_mv, step_mv, min_step_mv, settle_uv | 61 s | 60 s | 70 |
+| production | residual_uv, held_mv, fast_residual_uv, fast_held_mv | 87 s a seed | 103 s | 30 |
+| held_edge | held_mv (two parts, pair shifted by +6 and -6 mV) | 144 s | 144 s | 5 |
+| supply | idd_ua, fast_idd_ua | 180 s | 179 s | 1 |
+| noise | en_1khz_nv, and the spectrum for the datasheet | 30 s | 30 s | 5 |
+| follow | error_mv | 46 s | 46 s | 5 |
+| step | overshoot_pct, settle_*_us, large_*_mv | 102 s | 101 s | 5 |
+| startup | error_mv | 45 s | 45 s | 5 |
+| startup_reverse | error_mv | 81 s | 81 s | 5 |
+| decision | time_us | 49 s | 48 s | 5 |
+| headroom | margin_mv, both ranges | 60 s | 60 s | 5 |
+| testnet | gap_min_ns, inp_peak_ua | 7 s | 7 s | 5 |
+| kick | inp_peak_ua | 174 s | 173 s | 5 |
+| monitor | idd_change_pct, atest_error_pct | 49 s | 49 s | 5 |
+| lvlshift | hold_ok, follow_ok, idd_static_ua, the fast ramps | 13 s | 12 s | 10 |
+| model | agreement_uv, model_step_mv, transistor_step_mv | 94 s a seed | 102 s | 30 |
+| loop | failures, range_mv | 121 s | 121 s | 5 |
+| logic | failures, unknown_outputs | 2 s | 1 s | 2 |
+| flow | setup_slack_ns, hold_slack_ns, route_violations | 91 s | 79 s | 1 |
+| fast_openloop | ugf_mhz, pm_deg, 20, 14 and 10 pF | 96 s | 95 s | 5 |
+| fast_step | settle_us, overshoot_up_mv, undershoot_down_mv | 64 s | 64 s | 5 |
+| range_change | settle_us, peak_mv, held_ok | 132 s | 132 s | 10 |
+| core_trim (core.toml) | step_mv | 62 s | 62 s | 5 |
+| rules (core.toml) | tie_violations, wide_space_violations | 18 s | 18 s | 1 |
 
-The held_edge figures at the other corners were 89 to 108 s (108 s at ss_cold
-with this change). The pytest suite, now 337 tests, took about 270 s of wall
-time beside the two sign-off runs.
+pytest, now 365 tests, took 438 s of wall time in CI beside the two
+sign-off runs. No ngspice run of CI came near 5 minutes of CPU; the longest
+single runs are supply and kick at about 3 minutes.
 
 ## Pins
 
