@@ -432,7 +432,8 @@ the core extracted and the other blocks as schematics, unless CI is named.
      - Cuts in the 30-seed benches and in pytest, each with its figures
        compared before and after.
      - ``time bash .ci/run`` on two fresh clones, recorded in the README:
-       280.0 minutes of CPU for aafc7b2, over the 150 asked. The landed commit's openloop bench costs 2.1 times its earlier
+       280.0 minutes of CPU for aafc7b2 and 280.1 for 1494e7b, over the 150
+       asked. The landed commit's openloop bench costs 2.1 times its earlier
        figure on this machine. Open as ``ci-cost`` on the pending list.
    * - E4
      - The lvlshift bench drove fast, cmp, mon and code4 to code0 from one

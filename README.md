@@ -149,8 +149,12 @@ via) was caught by LVS.
 
 `time bash .ci/run` on a fresh clone of commit aafc7b2 with an empty HOME
 reported 44.1 minutes of wall time on eight cores and 280.0 minutes of CPU
-(user 277.2, system 2.8). That is over the 150 minutes asked of this change
-and the 3 hours of CI's budget, so `ci-cost` stands on the pending list.
+(user 277.2, system 2.8). A second fresh clone, of commit 1494e7b, which
+changes only the documents, the curves and the plot script, gave the same
+results tables in 44.2 minutes and 280.1 minutes of CPU (user 277.3, system
+2.9). Both are over the 150 minutes asked of this change and the 3 hours of
+CI's budget, so `ci-cost` stands on the pending list. On a two-core machine of
+this speed the run would need about 140 minutes, over CI's 120.
 
 Most of that is the machine. The landed commit 1659a28's openloop bench took
 42.6 s of CPU at tt here, alone on the machine, against the 20 s that its
@@ -161,7 +165,7 @@ change itself moved the cost both ways:
 |---|---|---|
 | production, from the part's own buffer-mode node voltages and one held run a range | 227 to 142 s a seed (seed 1, tt, old and new side by side) | 30 |
 | held_edge, likewise | 225 to 136 s | 5 |
-| pytest's sizing test without ngspice's loop decks (the comment lines it does not compare) | about 5 minutes less | 1 |
+| pytest's sizing test without ngspice's loop decks (the comment lines it does not compare) | ten deck runs less, about 12 minutes by the bench figures below (not measured alone) | 1 |
 | fast_openloop with 14 pF as well as 20 and 10 pF | six cases in place of four | 5 |
 | range_change with the comparator stays at each rail | about 15% more time points | 10 |
 | step with the large step in the normal range | about 37% more | 5 |
@@ -202,7 +206,7 @@ of each bench (corners, seeds and the planted faults' reruns).
 | core_trim (core.toml) | step_mv | 62 s | 62 s | 5 |
 | rules (core.toml) | tie_violations, wide_space_violations | 18 s | 18 s | 1 |
 
-pytest, now 365 tests, took 438 s of wall time in CI beside the two
+pytest, now 365 tests, took 438 and 356 s of wall time in the two CI runs beside the two
 sign-off runs. No ngspice run of CI came near 5 minutes of CPU; the longest
 single runs are supply and kick at about 3 minutes.
 
