@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "sizing" / "stage_one.sp"
 CELLS = ("bias", "stage1", "trimdac", "core", "stage2", "testnet")
@@ -68,10 +70,9 @@ def deck(header, cells_dir=ROOT / "cells"):
     """The stage 1 deck at one corner, with the present cells."""
     cc_side, rz_width = passives((Path(cells_dir) / "stage2.sp").read_text())
     includes = "\n".join(f".include {Path(cells_dir) / name}.sp" for name in CELLS)
-    body = [line for line in DECK.read_text().splitlines()[1:]
-            if line.strip().lower() != ".end"]
+    body = "\n".join(ngspice.bench_body(DECK))
     return (f"Majtrim stage 1 transfer\n{header}.param cc_side={cc_side}u rz_width={rz_width}u\n"
-            f".option rshunt=1e12 abstol=1e-10\n{includes}\n" + "\n".join(body) + "\n.end\n")
+            f".option rshunt=1e12 abstol=1e-10\n{includes}\n{body}\n.end\n")
 
 
 def read_columns(path, count):
@@ -138,17 +139,12 @@ def network(corner, tag, fast, stage2, load, lag=None):
     def transconductance(drain, gate, gm):
         matrix[:, drain, gate] += gm
 
-    def mos(device, drain, gate, source, scale=1.0, channel=False):
+    def mos(device, drain, gate, source, scale=1.0):
         """One device's gm, gds and capacitances; a node of None is AC ground."""
         value = {parameter: point[device, parameter] * scale for parameter in PARAMETERS}
         if gate is not None and drain is not None:
             transconductance(drain, gate, value["gm"])
-        if channel:
-            if drain is not None and source is not None:
-                admittance(drain, source, value["gds"])
-            elif drain is not None:
-                admittance(drain, None, value["gds"])
-        elif drain is not None:
+        if drain is not None:
             admittance(drain, source, value["gds"])
         gate_drain = max(value["cgd"], 0.0) + value["cgdol"]
         gate_rest = value["cgg"] - max(value["cgd"], 0.0) + value["cgsol"]
@@ -174,9 +170,9 @@ def network(corner, tag, fast, stage2, load, lag=None):
     # drivers and sinks, gates of the switches at AC ground
     mos("xm6", OUT, O1, None)
     mos("xm6f", OUT, G6F, None, scale=stage2.section)
-    mos("xg6fp", O1, None, G6F, scale=stage2.driver_gate, channel=True)
-    mos("xg6fn", O1, None, G6F, scale=stage2.driver_gate, channel=True)
-    mos("xu6f", G6F, None, None, channel=True)
+    mos("xg6fp", O1, None, G6F, scale=stage2.driver_gate)
+    mos("xg6fn", O1, None, G6F, scale=stage2.driver_gate)
+    mos("xu6f", G6F, None, None)
     mos("xm7", OUT, None, None)
     mos("xm7f", OUT, None, None, scale=stage2.section)
 
@@ -184,8 +180,8 @@ def network(corner, tag, fast, stage2, load, lag=None):
     shorted = stage2.rz_short
     admittance(ZERO, MID, 1 / (stage2.rz_total - shorted))
     admittance(MID, OUT, 1 / shorted)
-    mos("xzp", MID, None, OUT, scale=stage2.rz_gate, channel=True)
-    mos("xzn", MID, None, OUT, scale=stage2.rz_gate, channel=True)
+    mos("xzp", MID, None, OUT, scale=stage2.rz_gate)
+    mos("xzn", MID, None, OUT, scale=stage2.rz_gate)
 
     drive = np.zeros((len(omega), size), dtype=complex)
     drive[:, O1] = corner.transfer[tag]

@@ -266,19 +266,15 @@ def gate_cap(device):
     return CGATE[device.model] * device.width * device.length * 1e-12
 
 
-def poles(model, devices, corner, cc, section=0.0, load=CL):
-    """gm1, Cc at the corner, and the poles and zero above it in rad/s.
-
-    section is the added driver and sink as a fraction of the first ones,
-    which scales gm6 and the driver's gate at the same current density.
-    """
+def poles(model, devices, corner, cc):
+    """gm1, Cc at the corner, and the poles and zero above it in rad/s."""
     gm1 = model.gm(devices["pair"], corner)
-    gm6 = model.gm(devices["driver"], corner) * (1 + section)
+    gm6 = model.gm(devices["driver"], corner)
     gm6_tt = model.gm(devices["driver"], "tt")
     gm3 = model.gm(devices["load"], corner)
     cc = cc * CAP_SCALE[corner]
-    c1 = gate_cap(devices["driver"]) * (1 + section) + 0.1e-12
-    c2 = load + 0.3e-12
+    c1 = gate_cap(devices["driver"]) + 0.1e-12
+    c2 = CL + 0.3e-12
     rz = RZ_FACTOR / gm6_tt * RES_SCALE[corner]
     found = {
         "p2": gm6 * cc / (c1 * c2 + cc * (c1 + c2)),
@@ -290,13 +286,11 @@ def poles(model, devices, corner, cc, section=0.0, load=CL):
     return gm1, cc, found
 
 
-def loop(model, devices, corner, cc, section=0.0, load=CL, excess=None):
+def loop(model, devices, corner, cc):
     """Unity-gain frequency and phase margin from the poles, the zero and the mirror doublet."""
-    gm1, cc_c, found = poles(model, devices, corner, cc, section, load)
+    gm1, cc_c, found = poles(model, devices, corner, cc)
     gbw = gm1 / cc_c
     lagging = [found["p2"], found["p3"], found["mirror"], found["input"]]
-    if excess:
-        lagging.append(excess)
     leading = [found["zero"], 2 * found["mirror"]]
 
     def magnitude(w):
@@ -367,7 +361,7 @@ def stage_one(rundir):
         return dict(pool.map(one, CORNERS))
 
 
-def gate_scales(corners, present, section, keep_length):
+def gate_scales(corners, section, keep_length):
     """Widths of the Rz gate and the driver's gate switch against the present ones."""
     cold = corners["ss_cold"]
     point = cold.points
@@ -375,8 +369,8 @@ def gate_scales(corners, present, section, keep_length):
     rz_gate = RZ_GATE_RATIO / stage_loop.rz(cold, keep_length) / conductance
     driver_gate = 0.0
     for corner in corners.values():
+        point = corner.points
         for tag in stage_loop.TAGS:
-            point = corner.points
             gate = sum(point["xm6f", key, tag, 1] for key in ("cgg", "cgsol", "cgdol")) * section
             conductance = point["xg6fp", "gds", tag, 1] + point["xg6fn", "gds", tag, 1]
             driver_gate = max(driver_gate, 2 * math.pi * DRIVER_GATE_POLE * gate / conductance)
@@ -416,7 +410,7 @@ def fast_range(model, devices, values, corners):
         current = devices["driver"].current * count / driver_fingers
         for share in RZ_SHORT_SHARES:
             keep, short = rz_length(resistance * (1 - share)), rz_length(resistance * share)
-            rz_gate, driver_gate = gate_scales(corners, present, section, keep)
+            rz_gate, driver_gate = gate_scales(corners, section, keep)
 
             def stage2_for(corner, section=section, keep=keep, short=short, rz_gate=rz_gate,
                            driver_gate=driver_gate):
