@@ -516,3 +516,27 @@ sections' nodes only in buffer mode, where the PMOS halves of the holds work
 alone, so a wrongly gated NMOS half passed. fast_step printed the drift of its
 final values but did not judge it, so a slow tail passed fast_settle. Each
 bench now covers its case (design review, G1 to G4 and E4).
+
+Fast range loop deck on the schematic core at ss_cold
+-----------------------------------------------------
+
+In the sizing script's run of fast_openloop on the schematic cells, Newton,
+gmin stepping and source stepping found no operating point at ss_cold in the
+fast range, and ngspice's transient start with its default steps failed for
+two of the twelve analyses. The failed case then printed the previous case's
+UGF and margin, because its measures failed and the printed vectors kept
+their old values. The deck now starts Newton at the input level with the dvdd
+detector near ground, runs the transient start at 10 ns steps over 20 us
+(``optran``), which finished for all twelve, deletes every plot before each
+case, and stops when a case measures no crossing. The extracted core's runs
+found their points by Newton alone and read the same figures.
+
+Production's nodesets in one deck for both ranges
+-------------------------------------------------
+
+Starting the fast range's held transients from the normal range's node
+voltages sent their operating points back to gmin stepping, because the ninth
+level shifter's latch sat on the other rail in those nodesets. Dropping the
+nodes that the range change moves still left 2 of 10 points falling back on
+seed 2. Production now takes one buffer-mode point in each range and runs
+each range from its own nodesets.
